@@ -1,0 +1,189 @@
+* ota1_noise: loris_ota1 noise in the phase-2 network, 20 Hz to 2 kHz
+.param tclk=976.5625n trst=4u tstop=30u
+
+* supplies, bias and references
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+xbias vdd 0 ibn ibn2 ready loris_bias
+rb2 ibn2 0 300k
+
+* non-overlapping phases through 100 ohm, 1 ns edges; the dc values are the phase-2 state for .op and .ac
+vp1 p1s 0 dc 0 pulse(0 {vdd} 10n 1n 1n 468n {tclk})
+rp1 p1s p1 100
+vp1b p1bs 0 dc {vdd} pulse({vdd} 0 10n 1n 1n 468n {tclk})
+rp1b p1bs p1b 100
+vp2 p2s 0 dc {vdd} pulse(0 {vdd} 498n 1n 1n 468n {tclk})
+rp2 p2s p2 100
+vrst rsts 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
+rrst rsts rst 100
+vrstb rstbs 0 dc {vdd} pwl(0 0 {trst} 0 {trst+1n} {vdd})
+rrstb rstbs rstb 100
+
+* integrator network with no input: Cs1 top plates on VCM in phase 1 and on the summing nodes in
+* phase 2, bottom plates on VCM, Ci1 5 pF, 8 fF of summing-node wiring
+xcsp tp vcm cap_cmim w=25.6u l=25.6u
+xcsn tn vcm cap_cmim w=25.6u l=25.6u
+xs1p tp p1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1n tn p1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2p tp p2 sp 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2n tn p2 sn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcip sp outp cap_cmim w=57.5u l=57.5u
+xcin sn outn cap_cmim w=57.5u l=57.5u
+cwsp sp 0 8f
+cwsn sn 0 8f
+xsrp sp rst vcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsrn sn rst vcm 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* load: Cs2 0.25 pF and 12 fF of wiring on each output
+xcs2p outp 0 cap_cmim w=12.8u l=12.8u
+xcs2n outn 0 cap_cmim w=12.8u l=12.8u
+cwyp outp 0 12f
+cwyn outn 0 12f
+
+* noise input in series with the OTA's positive input; referred there, the OTA's own noise reads
+* as the modulator input noise for in-band (slow) noise, because the summing node holds the same
+* offset in both phases
+xdut vdd 0 sni sp outp outn vcm ibn p1 p1b rst rstb loris_ota1
+vnin sni sn dc 0 ac 1
+
+* bench fixture for .op and .noise, noiseless and open (1e15 ohm) during the transient. The wells take the
+* detector's dc law (well minus stage output as the transient left it) through 100 Mohm. The
+* summing nodes are held at their transient values through 1 Mohm (about the Cs1 refresh), with
+* 100 Mohm from the outputs closing the dc loop for the differential mode.
+vfw1p xdut.o1p fw1p dc 0
+rfw1p fw1p xdut.well1 1e15 noisy=0
+vfw1n xdut.o1n fw1n dc 0
+rfw1n fw1n xdut.well1 1e15 noisy=0
+vfw2p outp fw2p dc 0
+rfw2p fw2p xdut.well2 1e15 noisy=0
+vfw2n outn fw2n dc 0
+rfw2n fw2n xdut.well2 1e15 noisy=0
+vhsp hsp 0 dc 0
+rhsp hsp sp 1e15 noisy=0
+vhsn hsn 0 dc 0
+rhsn hsn sn 1e15 noisy=0
+vfsp outp fsp dc 0
+rfsp fsp sp 1e15 noisy=0
+vfsn outn fsn dc 0
+rfsn fsn sn 1e15 noisy=0
+
+.control
+set num_threads=1
+let tclk = 976.5625n
+let tstop = 30u
+save outp outn sp sn xdut.o1p xdut.o1n xdut.well1 xdut.well2
+tran 2n $&tstop
+
+* averages over the last clock period, on a uniform time grid
+linearize v(outp) v(outn) v(sp) v(sn) v(xdut.o1p) v(xdut.o1n) v(xdut.well1) v(xdut.well2)
+let i2 = floor((10n + floor((tstop - 10n) / tclk) * tclk) / 2n + 0.5)
+let i1 = i2 - floor(tclk / 2n + 0.5)
+let a_o1p = mean(v(xdut.o1p)[i1,i2])
+let a_o1n = mean(v(xdut.o1n)[i1,i2])
+let a_outp = mean(v(outp)[i1,i2])
+let a_outn = mean(v(outn)[i1,i2])
+let a_sp = mean(v(sp)[i1,i2])
+let a_sn = mean(v(sn)[i1,i2])
+let a_w1 = mean(v(xdut.well1)[i1,i2])
+let a_w2 = mean(v(xdut.well2)[i1,i2])
+let t_o1cm = (a_o1p + a_o1n) / 2
+let t_outcm = (a_outp + a_outn) / 2
+let t_sum = (a_sp + a_sn) / 2
+set t_o1cm = "$&t_o1cm"
+set t_outcm = "$&t_outcm"
+set t_sum = "$&t_sum"
+set t_w1 = "$&a_w1"
+
+let d = a_o1p - a_w1
+alter vfw1p dc = d
+let d = a_o1n - a_w1
+alter vfw1n dc = d
+let d = a_outp - a_w2
+alter vfw2p dc = d
+let d = a_outn - a_w2
+alter vfw2n dc = d
+let d = a_outp - a_sp
+alter vfsp dc = d
+let d = a_outn - a_sn
+alter vfsn dc = d
+alter rfw1p = 1e8
+alter rfw1n = 1e8
+alter rfw2p = 1e8
+alter rfw2n = 1e8
+alter vhsp dc = a_sp
+alter vhsn dc = a_sn
+alter rfsp = 1e8
+alter rfsn = 1e8
+alter rhsp = 1e6
+alter rhsn = 1e6
+
+op
+let o1cm = (v(xdut.o1p) + v(xdut.o1n)) / 2
+let outcm = (v(outp) + v(outn)) / 2
+let w1 = v(xdut.well1)
+let sumcm = (v(sp) + v(sn)) / 2
+echo "fixture check, transient against op: stage 1 $t_o1cm $&o1cm, stage 2 $t_outcm $&outcm, well 1 $t_w1 $&w1, summing node $t_sum $&sumcm"
+
+* noise analysis; the saves of the transient would leave it without data
+delete all
+set sqrnoise
+noise v(outp, outn) vnin dec 20 20 2k 1
+* the integrated noise is now the current plot
+
+* in-band totals in V^2, referred to the OTA input. A device counts by its flicker term, which carries
+* nearly all of its in-band noise; its own total has a name that let cannot read.
+let noise_in_band_v2 = inoise_total
+let noise_pair_v2 = 0
+let part = inoise_total_n.xdut.xminp.nsg13_lv_pmos_flicker
+let noise_pair_v2 = noise_pair_v2 + part
+let part = inoise_total_n.xdut.xminn.nsg13_lv_pmos_flicker
+let noise_pair_v2 = noise_pair_v2 + part
+let noise_twins_v2 = 0
+let part = inoise_total_n.xdut.xmtwp.nsg13_lv_pmos_flicker
+let noise_twins_v2 = noise_twins_v2 + part
+let part = inoise_total_n.xdut.xmtwn.nsg13_lv_pmos_flicker
+let noise_twins_v2 = noise_twins_v2 + part
+let noise_sinks_v2 = 0
+let part = inoise_total_n.xdut.xmsfp.nsg13_lv_nmos_flicker
+let noise_sinks_v2 = noise_sinks_v2 + part
+let part = inoise_total_n.xdut.xmsfn.nsg13_lv_nmos_flicker
+let noise_sinks_v2 = noise_sinks_v2 + part
+let part = inoise_total_n.xdut.xmsxp.nsg13_lv_nmos_flicker
+let noise_sinks_v2 = noise_sinks_v2 + part
+let part = inoise_total_n.xdut.xmsxn.nsg13_lv_nmos_flicker
+let noise_sinks_v2 = noise_sinks_v2 + part
+let part = inoise_total_n.xdut.xmffdp.nsg13_lv_nmos_flicker
+let noise_sinks_v2 = noise_sinks_v2 + part
+let part = inoise_total_n.xdut.xmffdn.nsg13_lv_nmos_flicker
+let noise_sinks_v2 = noise_sinks_v2 + part
+let part = inoise_total_n.xdut.xmfxd.nsg13_lv_nmos_flicker
+let noise_sinks_v2 = noise_sinks_v2 + part
+let noise_loads_v2 = 0
+let part = inoise_total_n.xdut.xml1p.nsg13_lv_pmos_flicker
+let noise_loads_v2 = noise_loads_v2 + part
+let part = inoise_total_n.xdut.xml1n.nsg13_lv_pmos_flicker
+let noise_loads_v2 = noise_loads_v2 + part
+let part = inoise_total_n.xdut.xmpb1.nsg13_lv_pmos_flicker
+let noise_loads_v2 = noise_loads_v2 + part
+let part = inoise_total_n.xdut.xml2p.nsg13_lv_pmos_flicker
+let noise_loads_v2 = noise_loads_v2 + part
+let part = inoise_total_n.xdut.xml2n.nsg13_lv_pmos_flicker
+let noise_loads_v2 = noise_loads_v2 + part
+let part = inoise_total_n.xdut.xmd2p.nsg13_lv_pmos_flicker
+let noise_loads_v2 = noise_loads_v2 + part
+let part = inoise_total_n.xdut.xmd2n.nsg13_lv_pmos_flicker
+let noise_loads_v2 = noise_loads_v2 + part
+let part = inoise_total_n.xdut.xmpbm.nsg13_lv_nmos_flicker
+let noise_loads_v2 = noise_loads_v2 + part
+let noise_other_v2 = noise_in_band_v2 - noise_pair_v2 - noise_twins_v2 - noise_sinks_v2 - noise_loads_v2
+let dr_estimate_db = 10 * log10(0.08 / noise_in_band_v2)
+echo "noise_in_band_v2 = $&noise_in_band_v2"
+echo "noise_pair_v2 = $&noise_pair_v2"
+echo "noise_twins_v2 = $&noise_twins_v2"
+echo "noise_sinks_v2 = $&noise_sinks_v2"
+echo "noise_loads_v2 = $&noise_loads_v2"
+echo "noise_other_v2 = $&noise_other_v2"
+* estimate from .noise of the continuous phase-2 network: OTA noise only, no kT/C or sampling
+echo "dr_estimate_db = $&dr_estimate_db"
+.endc
+.end
