@@ -13,6 +13,10 @@
 .csparam tstop = {tstop}
 .csparam vlogic = {vdd}
 
+* The whole loop runs at reltol 1e-3, against 1e-4 for the block benches: it halves the run time,
+* and the count was checked against a run at 1e-4 (design notes).
+.option reltol=1e-3
+
 * Supply straight from the source: a series resistance stalled the solver at clock edges.
 * The bench references each come through their source resistance.
 vsupply vdd 0 pwl(0 0 1u {vdd})

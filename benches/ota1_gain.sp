@@ -84,6 +84,11 @@ let well1_fwd_v = vecmax(fwd1)
 let well2_fwd_v = vecmax(fwd2)
 echo "well1_fwd_v = $&well1_fwd_v"
 echo "well2_fwd_v = $&well2_fwd_v"
+let well_forward_v = well1_fwd_v
+if well2_fwd_v > well1_fwd_v
+  let well_forward_v = well2_fwd_v
+end
+echo "well_forward_v = $&well_forward_v"
 
 * stage levels over the last clock before the ramps
 let i1 = floor(18.5u / 2n + 0.5)

@@ -12,46 +12,44 @@ xp1_set p1_set clk_b P2D busy2 VDD VSS sg13g2_nor3_1 $ drives one buffer
 xp1_int p1_int p1_set VDD VSS sg13g2_buf_1 $ delay line, drivers and CLKC buffer
 xp1_drv P1 p1_int VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
 xp1b_drv P1B p1_int VDD VSS sg13g2_inv_1 $ same load and edges as P1
-xclkc_drv CLKC p1_int VDD VSS sg13g2_buf_1 $ comparator clock inverter and short wire
+* The comparator starts a delay cell after P1, so its regeneration never shares a time step with the
+* phase-1 switching; the whole-loop transient stopped when the two coincided (design notes).
+xclkc_dly clkc_dly p1_int VDD VSS sg13g2_dlygate4sd3_1 $ about half a nanosecond
+xclkc_drv CLKC clkc_dly VDD VSS sg13g2_buf_1 $ comparator clock inverter and short wire
 
 xp2_set p2_set clk_t P1D busy1 VDD VSS sg13g2_nor3_1 $ drives one buffer
 xp2_int p2_int p2_set VDD VSS sg13g2_buf_1 $ delay line and driver
 xp2_drv P2 p2_int VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
 
 * phase 1 bottom-plate delay
-* Ten sd3 gates give 3.6 ns at tt and keep P1D and the selects inside 3 to 5 ns at both corners,
-* because their long-channel stages vary less with process than plain buffers do.
-xd1_1 d1_1 p1_int VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_2 d1_2 d1_1 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_3 d1_3 d1_2 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_4 d1_4 d1_3 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_5 d1_5 d1_4 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_6 d1_6 d1_5 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_7 d1_7 d1_6 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_8 d1_8 d1_7 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_9 d1_9 d1_8 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_10 d1_10 d1_9 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd1_11 d1_11 d1_10 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xp1d_drv P1D d1_10 VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
+* Two RC stages, each an inverter into rppd and cap_cmim and an inverter after it, delay P1D by 3 to 5 ns
+* at tt. The earlier ten-gate chain of delay cells made some eighty edges a phase, which the whole-loop
+* transient had to resolve one after another; two RC stages make eight.
+xd1a d1a p1_int VDD VSS sg13g2_inv_1 $ drives the first RC
+xr1a d1a d1r VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
+xc1a d1r VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF
+xd1b d1b d1r VDD VSS sg13g2_inv_1 $ restores the edge; early tap, half the delay
+xd1c d1c d1b VDD VSS sg13g2_inv_1 $ drives the second RC
+xr1c d1c d1s VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
+xc1c d1s VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF
+xd1d d1d d1s VDD VSS sg13g2_inv_1 $ restores the edge, the full delay
+xp1d_drv P1D d1d VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
 
-* The select window opens two gates before the P1D tap and closes one gate after it, so every
-* select covers its P1D or P2D pulse with a few hundred picoseconds to spare at each end.
-xw1 win1 d1_8 d1_11 VDD VSS sg13g2_or2_1 $ four select gates
+* The select window opens at the early tap, half the delay before P1D, and closes one gate after P1D falls,
+* so every select covers its P1D pulse.
+xw1 win1 d1b P1D VDD VSS sg13g2_or2_1 $ four select gates
 
-* phase 2 bottom-plate delay
-xd2_1 d2_1 p2_int VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_2 d2_2 d2_1 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_3 d2_3 d2_2 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_4 d2_4 d2_3 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_5 d2_5 d2_4 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_6 d2_6 d2_5 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_7 d2_7 d2_6 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_8 d2_8 d2_7 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_9 d2_9 d2_8 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_10 d2_10 d2_9 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xd2_11 d2_11 d2_10 VDD VSS sg13g2_dlygate4sd3_1 $ sd3: about 0.36 ns a gate
-xp2d_drv P2D d2_10 VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
-xw2 win2 d2_8 d2_11 VDD VSS sg13g2_or2_1 $ two select gates
+* phase 2 bottom-plate delay, the same two RC stages
+xd2a d2a p2_int VDD VSS sg13g2_inv_1 $ drives the first RC
+xr2a d2a d2r VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
+xc2a d2r VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF
+xd2b d2b d2r VDD VSS sg13g2_inv_1 $ restores the edge; early tap, half the delay
+xd2c d2c d2b VDD VSS sg13g2_inv_1 $ drives the second RC
+xr2c d2c d2s VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
+xc2c d2s VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF
+xd2d d2d d2s VDD VSS sg13g2_inv_1 $ restores the edge, the full delay
+xp2d_drv P2D d2d VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
+xw2 win2 d2b P2D VDD VSS sg13g2_or2_1 $ two select gates
 
 * DAC selects from the comparator latch
 * Q and QB change only at the start of phase 1, while win2 is low, so the selects never glitch.
