@@ -38,9 +38,11 @@ in its place. The RC stages delay P1D by 2.9 to 5.0 ns over the three corners (c
 Whole-loop tolerance
 --------------------
 
-The loop benches run at reltol 1e-3 against 1e-4 for the block benches, which halves their run
-time. The ones count is a sum of decisions and the loop corrects its own integration error, so we
-compared the count of one loop_test run at both tolerances before taking the looser one.
+The loop benches run at reltol 1e-3 against 1e-4 for the block benches. At 1e-4 a loop_test run
+took more than twice as long and stalled at 60.6 us in the same way as above, so no count at 1e-4
+exists to compare with. At 1e-3 loop_normal counts 40, which is the count of an ideal modulator
+for -0.15 V (0.3125 of 128), and loop_test counts 98 against an ideal 96. Both runs took about
+10.7 minutes, just over the 10 minutes aimed at for a whole-loop transient.
 
 Whole-loop count: a control vector named last
 ---------------------------------------------

@@ -92,7 +92,8 @@ First review
      - serious
      - While RST_N or the bias-ready flag is low, stage outputs go to their targets and wells to
        their references. RST_N stays low for 8 clocks after the supply and CLK are up.
-     - int_startup (listed as pending until it runs), loop_test from power-up.
+     - int_startup (1 us ramps, CLK before and with RST_N, both OTAs), loop_test from power-up.
+       The 1 ms ramps are listed as pending.
    * - 12
      - BS could not be valid 20 ns after the rising CLK edge at ss_cold.
      - minor
@@ -123,7 +124,7 @@ Second review
        overloads the loop, and nothing promises recovery without RST_N.
      - serious
      - The loop must recover without RST_N within 32 clocks of the input returning to range.
-     - Listed as pending until the whole-loop overload bench runs at every corner.
+     - loop_overload at tt (overload_recovery row). The other corners are listed as pending.
    * - 2
      - Only the leaves of integrator 1 would be drawn and extracted, so a mirrored leaf or a seam
        error in the assembled integrator passes every check.

@@ -27,13 +27,85 @@ cancelling the first-order common-mode current.
   loris_bias: OTA bias currents and READY
 ```
 
+## Ports of loris_top
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.14 to 1.26 V |
+| CLK | in | 1.024 MHz, 50% duty; phase 1 while high |
+| INP, INN | in | analog input, common mode 0.35 V, ±0.4 V differential full scale |
+| VREFP, VREFN, VCM | in | 0.55, 0.15 and 0.35 V from the bench |
+| RST_N | in | low clears and precharges both integrators; hold low for 8 clocks after the supply and CLK are up |
+| TEST | in | high samples the test ladder instead of INP and INN |
+| SEL1, SEL0 | in | test input: 00 and 11 short, 01 +half scale, 10 -half scale |
+| BS | out | bitstream, registered on the falling CLK edge |
+
+The controller pins (LONG, SDO, SDO_VALID) come with the controller, which is not built yet.
+
 ## Results
 
-Figures are from the schematic (no block is drawn yet) in one `signoff run signoff/loris.toml`
-on this machine; the run is named beside each figure. Rows of the model and of the controller
-have no figure yet because those parts are not built.
+The figures below come from one `signoff run signoff/loris.toml` on this machine, started on
+2026-12-25 at 13:43 UTC on the circuits of this commit (run A). Every figure is from the schematic
+with estimated wire loads, since no block is drawn yet. A row is met only where the worst figure
+lies within the limit at every corner it is run at.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| sndr | ≥ 74 dB | none | | model, not built | pending |
+| dr | ≥ 80 dB | none | | model, not built | pending |
+| sndr_mismatch | ≥ 74 dB | none | | model, not built | pending |
+| dr_mismatch | ≥ 80 dB | none | | model, not built | pending |
+| sndr_stretch | ≥ 80 dB (stretch) | none | | model, not built | pending |
+| dr_stretch | ≥ 86 dB (stretch) | none | | model, not built | pending |
+| ota1_gain | ≥ 60 dB | 49.8 dB | ff_hot | schematic | unmet |
+| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 57.8 dB | tt, sample 9 | schematic | unmet |
+| int1_settle | ≤ 250 ns | 216.4 ns | ff_hot | schematic | met on the schematic |
+| ota1_stability | ≥ 55° | 59.7° | ff_hot | schematic | met |
+| ota2_stability | ≥ 55° | 58.8° | ss_cold | schematic | met |
+| bias_startup | ≤ 10 µs | 0 µs | all | schematic | met |
+| test_count | 93 to 99 | 98 (tt), 96 (ff_hot), none at ss_cold | ss_cold | schematic | unmet (simulator stop) |
+| test_count_mismatch | 93 to 99, 4 samples | none | tt | schematic | unmet (simulator stop) |
+| model_agreement | ≤ 2 | none | | model, not built | pending |
+| normal_count | 37 to 43 | 40 | tt | schematic | met |
+| power | ≤ 270 µW | 221.9 µW | tt | schematic | met |
+| ctrl_bench | 0 failures | none | | controller, not built | pending |
+| ctrl_reset | 0 unknown outputs | none | | controller, not built | pending |
+| ctrl_setup | ≥ 0 ns | none | | controller, not built | pending |
+| ctrl_hold | ≥ 0 ns | none | | controller, not built | pending |
+| ctrl_route | 0 violations | none | | controller, not built | pending |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| select_overlap | 0 | 0 | all | met |
+| select_hold | ≥ 1 | 1 | all | met |
+| decisions_wrong | 0 | 0 | all | met |
+| bs_valid | ≤ 10 ns | 0.57 ns | ss_cold | met |
+| bottom_plate_delay_min | ≥ 3 ns | 2.93 ns | ff_hot | unmet |
+| bottom_plate_delay_max | ≤ 5 ns | 5.03 ns | ss_cold | unmet |
+| ota1_stage1_level | ±20 mV | -22.6 mV | ff_hot | unmet |
+| ota1_stage2_level | ±20 mV | 3.4 mV | ss_cold | met |
+| ota1_well_forward | ≤ 0.3 V | 0.15 V | ff_hot | met |
+| ota1_cm_loop_p1 | ≤ 0.5 | 0.498 | ss_cold | met |
+| ota1_cm_loop_p2 | ≤ 0.5 | 0.357 | tt | met |
+| ota1_cm_kick | decays | decays | all | met |
+| ota1_noise_dr (stretch, estimate) | ≥ 80 dB | 79.6 dB | ff_hot | missed |
+| int_startup_level | ≤ 10 mV | none (17.9 mV in the finished cases) | ff_hot | unmet (simulator stop) |
+| int_startup_well | ≤ 0.3 V | none (0.28 V in the finished cases) | ss_cold | unmet (simulator stop) |
+| overload_recovery | 37 to 43 | none | tt | unmet (simulator stop) |
+| int1_settle_ss_hot | ≤ 250 ns | 229.5 ns | ss_cold, 85 C | met |
+| ota1_stability_ff_cold | ≥ 55° | 30.4° | ff_hot, -40 C | unmet |
+| ota2_stability_ff_cold | ≥ 55° | 69.5° | ff_hot, -40 C | met |
+| sel_decode | 0 | 0 | all | met |
+
+The planted fault (a NAND holding latch in the comparator) is caught by select_overlap at every
+corner.
+
+Many whole-loop transients stop with "timestep too small": the solve produces NaN and ngspice
+never leaves it, because the kit's compiled MOS models restart each retry from the last failed
+iterate. The design notes give what was tried. Moving the comparator clock a delay cell after P1
+let both typical-corner loops and loop_test at ff_hot run through; the other loop runs still stop.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. `make test` prints that list.
@@ -51,7 +123,24 @@ make test    # signoff run on every configuration in signoff/, then the open ite
 
 ## Run times
 
-BENCH_TIMES
+Measured in run A, one ngspice thread a run with eight runs at a time, so a run alone is somewhat
+faster (loop_test alone took 10.7 minutes at tt).
+
+| Bench | Time a corner |
+|---|---|
+| loop_test | 11.3 to 11.8 min where it runs through |
+| loop_normal | 11.9 min |
+| loop_overload | stops at 10.5 min |
+| int_startup | 6 to 15 min, stopping early at some corners (two 1 us cases) |
+| sel_decode | 1.6 to 2.0 min |
+| int1_settle | 1.2 to 1.5 min |
+| ota1_gain | 1.0 min (16 mismatch samples at tt) |
+| bs_valid, comparator | 0.8 to 1.0 min |
+| ota2_loop, ota1_cm_loop | 0.4 min |
+| clk_phases, ota1_loop, ota1_noise | 0.3 min |
+| bias_start | 1 s |
+
+Run A took 29 minutes on 8 cores, with the fault run. CI_TIME
 
 ## Layout of the repository
 
