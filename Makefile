@@ -9,7 +9,7 @@ all: test
 
 # whole loop at the typical corner, test mode at +half scale
 loop:
-	$(SIGNOFF) sim signoff/loris.toml loop_test --corner tt
+	$(SIGNOFF) sim signoff/loris.toml loop_test --corner tt --samples 0
 
 # every configuration, then the open items
 test:

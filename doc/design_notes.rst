@@ -26,6 +26,12 @@ edges that it sets off. The comparator clock now comes a delay cell (about half 
 after P1. The bit is needed only in phase 2, so nothing else changes, and the same bench ran
 through in seven runs out of seven.
 
+That is not the whole cure. In the sign-off run loop_test at tt and ff_hot and loop_normal ran
+through, but loop_test at ss_cold, its four mismatch samples, loop_overload and some int_startup
+cases still stopped. Mismatch sample 2 of loop_test stops 0.7 ns into the first CLK edge, while the
+clock generator's input inverters switch and everything else is held in reset, which makes a
+20-second case for the next attempt. The rows that these runs feed stay pending.
+
 Clock generator too slow for the whole loop
 -------------------------------------------
 

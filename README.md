@@ -44,10 +44,11 @@ The controller pins (LONG, SDO, SDO_VALID) come with the controller, which is no
 
 ## Results
 
-The figures below come from one `signoff run signoff/loris.toml` on this machine, started on
-2026-12-25 at 13:43 UTC on the circuits of this commit (run A). Every figure is from the schematic
-with estimated wire loads, since no block is drawn yet. A row is met only where the worst figure
-lies within the limit at every corner it is run at.
+The figures below come from `.ci/run` in a clean clone of this project with an empty HOME,
+started on 2026-12-25 at 14:14 UTC (run B, ended SIGNOFF OPEN). An earlier `signoff run` on the
+same circuits at 13:43 UTC (run A) gave the same figures, except for int_startup, which then also ran the 1 ms start-ups and was ended before they finished. Every figure is from the schematic with
+estimated wire loads, since no block is drawn yet. A row is met only where the worst figure lies
+within the limit at every corner it is run at.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -123,24 +124,24 @@ make test    # signoff run on every configuration in signoff/, then the open ite
 
 ## Run times
 
-Measured in run A, one ngspice thread a run with eight runs at a time, so a run alone is somewhat
-faster (loop_test alone took 10.7 minutes at tt).
+Measured in run B, one ngspice thread a run with eight runs at a time on 8 cores. A whole-loop run
+alone is somewhat faster (loop_test took 10.7 minutes at tt).
 
 | Bench | Time a corner |
 |---|---|
-| loop_test | 11.3 to 11.8 min where it runs through |
-| loop_normal | 11.9 min |
-| loop_overload | stops at 10.5 min |
-| int_startup | 6 to 15 min, stopping early at some corners (two 1 us cases) |
-| sel_decode | 1.6 to 2.0 min |
-| int1_settle | 1.2 to 1.5 min |
-| ota1_gain | 1.0 min (16 mismatch samples at tt) |
-| bs_valid, comparator | 0.8 to 1.0 min |
-| ota2_loop, ota1_cm_loop | 0.4 min |
-| clk_phases, ota1_loop, ota1_noise | 0.3 min |
-| bias_start | 1 s |
+| loop_test | 12.4 to 12.8 min where it runs through |
+| loop_normal | 12.5 min |
+| loop_overload | stops after 9.9 min |
+| int_startup | 2.5 to 4.4 min (two 1 us start-ups, stopping early at tt and ss_cold) |
+| int1_settle | 1.5 to 2.8 min |
+| sel_decode | 1.7 to 2.2 min |
+| ota1_gain | 1.3 to 1.6 min, with 16 mismatch samples at tt |
+| comparator, bs_valid | 0.8 to 1.1 min |
+| ota2_loop, ota1_loop, ota1_cm_loop | 0.3 to 0.8 min |
+| clk_phases, ota1_noise | 15 s |
+| bias_start | 2 s |
 
-Run A took 29 minutes on 8 cores, with the fault run. CI_TIME
+The whole CI run took 1352 s (22.5 minutes), including the planted-fault run.
 
 ## Layout of the repository
 
