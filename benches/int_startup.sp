@@ -30,7 +30,7 @@ rrefn refn_src vrefn 10
 vvcm_src vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
 
-* clock and reset from the tester, 1 ns edges; RST_N rises half a period after a rising CLK edge
+* clock and reset from the tester, 1 ns edges; RST_N rises at 12.5 us in both cases
 vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst + 1n} {vdd})

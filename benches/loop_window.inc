@@ -13,8 +13,8 @@
 .csparam tstop = {tstop}
 .csparam vlogic = {vdd}
 
-* The whole loop runs at reltol 1e-3, against 1e-4 for the block benches: it halves the run time,
-* and the count was checked against a run at 1e-4 (design notes).
+* The whole loop runs at reltol 1e-3, against 1e-4 for the block benches, which halves the run
+* time. A run at 1e-4 stalled before its window, so no count at 1e-4 exists (design notes).
 .option reltol=1e-3
 
 * Supply straight from the source: a series resistance stalled the solver at clock edges.

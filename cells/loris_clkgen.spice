@@ -22,8 +22,8 @@ xp2_int p2_int p2_set VDD VSS sg13g2_buf_1 $ delay line and driver
 xp2_drv P2 p2_int VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
 
 * phase 1 bottom-plate delay
-* Two RC stages, each an inverter into rppd and cap_cmim and an inverter after it, delay P1D by 3 to 5 ns
-* at tt. The earlier ten-gate chain of delay cells made some eighty edges a phase, which the whole-loop
+* Two RC stages, each an inverter into rppd and cap_cmim and an inverter after it, delay P1D by about
+* 3.7 ns at tt and 2.9 to 5.0 ns over the corners (clk_phases). The earlier ten-gate chain of delay cells made some eighty edges a phase, which the whole-loop
 * transient had to resolve one after another; two RC stages make eight.
 xd1a d1a p1_int VDD VSS sg13g2_inv_1 $ drives the first RC
 xr1a d1a d1r VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
