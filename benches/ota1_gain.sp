@@ -1,5 +1,9 @@
 * ota1_gain: loris_ota1 gain over the output swing, clocked integrator staircase
 
+* A gain reading spans ten clocks, 104 mV of output and about 100 uV at the summing nodes at 60 dB,
+* so the bench runs at reltol 1e-6 to keep the node tolerance well under that step.
+.option reltol=1e-6 vntol=1e-9
+
 * supplies, bias and references
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -13,15 +17,15 @@ vp1b p1bs 0 pulse({vdd} 0 10n 1n 1n 468n 976.5625n)
 rp1b p1bs p1b 100
 vp2 p2s 0 pulse(0 {vdd} 498n 1n 1n 468n 976.5625n)
 rp2 p2s p2 100
-vrst rsts 0 pwl(0 {vdd} 4u {vdd} 4.001u 0)
+vrst rsts 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)
 rrst rsts rst 100
-vrstb rstbs 0 pwl(0 0 4u 0 4.001u {vdd})
+vrstb rstbs 0 pwl(0 0 8u 0 8.001u {vdd})
 rrstb rstbs rstb 100
 
-* differential input through 1 kohm: 0 until 20 us, then 52 mV for 30 clocks (output to about +0.3 V),
-* then -52 mV for 60 clocks (output to -0.31 V), 10.4 mV of output a clock
-vinp inps 0 pwl(0 {vcm} 20u {vcm} 20.001u {vcm+0.026} 49.3u {vcm+0.026} 49.301u {vcm-0.026})
-vinn inns 0 pwl(0 {vcm} 20u {vcm} 20.001u {vcm-0.026} 49.3u {vcm-0.026} 49.301u {vcm+0.026})
+* differential input through 1 kohm: 0 for 32 clocks after the reset, then 52 mV for 32 clocks (output to about +0.33 V),
+* then -52 mV for 64 clocks (output to about -0.33 V), 10.4 mV of output a clock
+vinp inps 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm+0.026} 66.875u {vcm+0.026} 66.876u {vcm-0.026})
+vinn inns 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm-0.026} 66.875u {vcm-0.026} 66.876u {vcm+0.026})
 rinp inps inp 1k
 rinn inns inn 1k
 
@@ -54,25 +58,23 @@ cwyn outn 0 12f
 .control
 set num_threads=1
 let tclk = 976.5625n
-save vdd vcm outp outn sp sn xdut.o1p xdut.o1n xdut.lvl1 xdut.well1 xdut.well2
-+ @n.xdut.xm2p.nsg13_lv_nmos[vds] @n.xdut.xm2p.nsg13_lv_nmos[vdss]
-+ @n.xdut.xm2n.nsg13_lv_nmos[vds] @n.xdut.xm2n.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmsxp.nsg13_lv_nmos[vds] @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmsxn.nsg13_lv_nmos[vds] @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmsfp.nsg13_lv_nmos[vds] @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmsfn.nsg13_lv_nmos[vds] @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmcp.nsg13_lv_nmos[vds] @n.xdut.xmcp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmcn.nsg13_lv_nmos[vds] @n.xdut.xmcn.nsg13_lv_nmos[vdss]
-tran 2n 111u
-linearize v(vdd) v(vcm) v(outp) v(outn) v(sp) v(sn) v(xdut.o1p) v(xdut.o1n) v(xdut.lvl1) v(xdut.well1) v(xdut.well2)
-+ @n.xdut.xm2p.nsg13_lv_nmos[vds] @n.xdut.xm2p.nsg13_lv_nmos[vdss]
-+ @n.xdut.xm2n.nsg13_lv_nmos[vds] @n.xdut.xm2n.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmsxp.nsg13_lv_nmos[vds] @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmsxn.nsg13_lv_nmos[vds] @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmsfp.nsg13_lv_nmos[vds] @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmsfn.nsg13_lv_nmos[vds] @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmcp.nsg13_lv_nmos[vds] @n.xdut.xmcp.nsg13_lv_nmos[vdss]
-+ @n.xdut.xmcn.nsg13_lv_nmos[vds] @n.xdut.xmcn.nsg13_lv_nmos[vdss]
+save vdd vcm outp outn sp sn xdut.o1p xdut.o1n xdut.lvl1 xdut.well1 xdut.well2 xdut.fp xdut.fn xdut.twin xdut.pbd xdut.fold
+save @n.xdut.xmsfp.nsg13_lv_nmos[vds] @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
+save @n.xdut.xmsfn.nsg13_lv_nmos[vds] @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
+save @n.xdut.xmsxp.nsg13_lv_nmos[vds] @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
+save @n.xdut.xmsxn.nsg13_lv_nmos[vds] @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
+save @n.xdut.xmcp.nsg13_lv_nmos[vds] @n.xdut.xmcp.nsg13_lv_nmos[vdss]
+save @n.xdut.xmcn.nsg13_lv_nmos[vds] @n.xdut.xmcn.nsg13_lv_nmos[vdss]
+save @n.xdut.xm2p.nsg13_hv_nmos[vds] @n.xdut.xm2p.nsg13_hv_nmos[vdss]
+save @n.xdut.xm2n.nsg13_hv_nmos[vds] @n.xdut.xm2n.nsg13_hv_nmos[vdss]
+save @n.xdut.xminp.nsg13_lv_pmos[vds] @n.xdut.xminp.nsg13_lv_pmos[vdss]
+save @n.xdut.xminn.nsg13_lv_pmos[vds] @n.xdut.xminn.nsg13_lv_pmos[vdss]
+save @n.xdut.xml1p.nsg13_lv_pmos[vds] @n.xdut.xml1p.nsg13_lv_pmos[vdss]
+save @n.xdut.xml1n.nsg13_lv_pmos[vds] @n.xdut.xml1n.nsg13_lv_pmos[vdss]
+save @n.xdut.xml2p.nsg13_lv_pmos[vds] @n.xdut.xml2p.nsg13_lv_pmos[vdss]
+save @n.xdut.xml2n.nsg13_lv_pmos[vds] @n.xdut.xml2n.nsg13_lv_pmos[vdss]
+tran 2n 136u
+linearize
 
 let vod = v(outp) - v(outn)
 let vid = v(sn) - v(sp)
@@ -90,93 +92,239 @@ if well2_fwd_v > well1_fwd_v
 end
 echo "well_forward_v = $&well_forward_v"
 
-* stage levels over the last clock before the ramps
-let i1 = floor(18.5u / 2n + 0.5)
-let i2 = floor(19.5u / 2n + 0.5)
+* stage levels and replica drains over the last clock before the ramps
+let i1 = floor(34.125u / 2n + 0.5)
+let i2 = floor(35.125u / 2n + 0.5)
 let o1cm = (v(xdut.o1p) + v(xdut.o1n)) / 2
 let o2cm = (v(outp) + v(outn)) / 2
+let foldcm = (v(xdut.fp) + v(xdut.fn)) / 2
 let e1 = o1cm - v(xdut.lvl1)
 let e2 = o2cm - v(vcm)
 let stage1_level_v = mean(o1cm[i1,i2])
 let stage2_level_v = mean(o2cm[i1,i2])
 let stage1_error_mv = mean(e1[i1,i2]) * 1000
 let stage2_error_mv = mean(e2[i1,i2]) * 1000
+let fold_level_v = mean(foldcm[i1,i2])
+let replica_twin_mv = (mean(v(xdut.twin)[i1,i2]) - fold_level_v) * 1000
+let replica_load_mv = (mean(v(xdut.pbd)[i1,i2]) - fold_level_v) * 1000
+let replica_cascode_mv = (mean(v(xdut.fold)[i1,i2]) - fold_level_v) * 1000
 echo "stage1_level_v = $&stage1_level_v"
 echo "stage2_level_v = $&stage2_level_v"
+echo "fold_level_v = $&fold_level_v"
 echo "stage1_error_mv = $&stage1_error_mv"
 echo "stage2_error_mv = $&stage2_error_mv"
+echo "replica_twin_mv = $&replica_twin_mv"
+echo "replica_load_mv = $&replica_load_mv"
+echo "replica_cascode_mv = $&replica_cascode_mv"
 
-* headroom (vds minus vdsat) of the second-stage and fold devices
-let cs = @n.xdut.xm2p.nsg13_lv_nmos[vds] - @n.xdut.xm2p.nsg13_lv_nmos[vdss]
-let csn = @n.xdut.xm2n.nsg13_lv_nmos[vds] - @n.xdut.xm2n.nsg13_lv_nmos[vdss]
-let fsx = @n.xdut.xmsxp.nsg13_lv_nmos[vds] - @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
-let fsxn = @n.xdut.xmsxn.nsg13_lv_nmos[vds] - @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
-let fsf = @n.xdut.xmsfp.nsg13_lv_nmos[vds] - @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
-let fsfn = @n.xdut.xmsfn.nsg13_lv_nmos[vds] - @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
-let fc = @n.xdut.xmcp.nsg13_lv_nmos[vds] - @n.xdut.xmcp.nsg13_lv_nmos[vdss]
-let fcn = @n.xdut.xmcn.nsg13_lv_nmos[vds] - @n.xdut.xmcn.nsg13_lv_nmos[vdss]
-
-* end of phase 2 of each ramp clock: 60 readings from one end of the swing to the other
-let n = 60
+* readings at the end of phase 2 of each clock of the falling ramp, from about +0.33 V to -0.33 V
+let n = 64
 let vo = vector(n)
 let vi = vector(n)
-let mc = vector(n)
-let mf = vector(n)
-let pair = vector(2)
-let six = vector(6)
 let k = 0
 while k < n
-  let i = floor((10n + (51 + k) * tclk - 5n) / 2n + 0.5)
+  let i = floor((10n + (69 + k) * tclk - 5n) / 2n + 0.5)
   let vo[k] = vod[i]
   let vi[k] = vid[i]
-  let pair[0] = cs[i]
-  let pair[1] = csn[i]
-  let mc[k] = vecmin(pair)
-  let six[0] = fsx[i]
-  let six[1] = fsxn[i]
-  let six[2] = fsf[i]
-  let six[3] = fsfn[i]
-  let six[4] = fc[i]
-  let six[5] = fcn[i]
-  let mf[k] = vecmin(six)
   let k = k + 1
 end
 
-* gain over windows of five clocks (40 mV of output); the ends are the first and last windows
-let w = 5
-let g = vector(n - w)
+* ends of the swing: the last reading at or above +0.3 V and the first at or below -0.3 V, and
+* the weights that interpolate a reading pair to exactly +-0.3 V
+let kpos = 0
+let kneg = n - 1
 let k = 0
-while k < n - w
-  let g[k] = 20 * log10(abs((vo[k + w] - vo[k]) / (vi[k + w] - vi[k])))
+while k < n
+  if vo[k] >= 0.3
+    let kpos = k
+  end
   let k = k + 1
 end
-let gain_first = g[0]
-let gain_last = g[n - w - 1]
-let gain_min_db = vecmin(g)
-if vo[0] < vo[n - 1]
-  let gain_neg_db = gain_first
-  let gain_pos_db = gain_last
-  let cs_margin_neg_v = mc[0]
-  let cs_margin_pos_v = mc[n - 1]
-  let fold_margin_neg_v = mf[0]
-  let fold_margin_pos_v = mf[n - 1]
-else
-  let gain_neg_db = gain_last
-  let gain_pos_db = gain_first
-  let cs_margin_neg_v = mc[n - 1]
-  let cs_margin_pos_v = mc[0]
-  let fold_margin_neg_v = mf[n - 1]
-  let fold_margin_pos_v = mf[0]
+let k = n - 1
+while k >= 0
+  if vo[k] <= -0.3
+    let kneg = k
+  end
+  let k = k - 1
 end
-let vo_first = vo[0]
-let vo_last = vo[n - 1]
-echo "ramp from $&vo_first to $&vo_last V"
+if vo[kpos] < 0.3
+  echo "error: the ramp does not reach +0.3 V"
+  quit 1
+end
+if vo[kneg] > -0.3
+  echo "error: the ramp does not reach -0.3 V"
+  quit 1
+end
+let xpos = (vo[kpos] - 0.3) / (vo[kpos] - vo[kpos + 1])
+let xneg = (vo[kneg] + 0.3) / (vo[kneg] - vo[kneg - 1])
+let ifirst = floor((10n + (69 + kpos) * tclk - 5n) / 2n + 0.5)
+let ifirst2 = floor((10n + (70 + kpos) * tclk - 5n) / 2n + 0.5)
+let ilast = floor((10n + (69 + kneg) * tclk - 5n) / 2n + 0.5)
+let ilast2 = floor((10n + (68 + kneg) * tclk - 5n) / 2n + 0.5)
+
+* headroom, vds - vdsat, of every main device of both stages at exactly +0.3 V and -0.3 V
+let margin_pos_v = 1
+let margin_neg_v = 1
+let m = @n.xdut.xmsfp.nsg13_lv_nmos[vds] - @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xmsfp $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = @n.xdut.xmsfn.nsg13_lv_nmos[vds] - @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xmsfn $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = @n.xdut.xmsxp.nsg13_lv_nmos[vds] - @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xmsxp $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = @n.xdut.xmsxn.nsg13_lv_nmos[vds] - @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xmsxn $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = @n.xdut.xmcp.nsg13_lv_nmos[vds] - @n.xdut.xmcp.nsg13_lv_nmos[vdss]
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xmcp $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = @n.xdut.xmcn.nsg13_lv_nmos[vds] - @n.xdut.xmcn.nsg13_lv_nmos[vdss]
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xmcn $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = @n.xdut.xm2p.nsg13_hv_nmos[vds] - @n.xdut.xm2p.nsg13_hv_nmos[vdss]
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xm2p $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = @n.xdut.xm2n.nsg13_hv_nmos[vds] - @n.xdut.xm2n.nsg13_hv_nmos[vdss]
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xm2n $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = abs(@n.xdut.xminp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xminp.nsg13_lv_pmos[vdss])
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xminp $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = abs(@n.xdut.xminn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xminn.nsg13_lv_pmos[vdss])
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xminn $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = abs(@n.xdut.xml1p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1p.nsg13_lv_pmos[vdss])
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xml1p $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = abs(@n.xdut.xml1n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1n.nsg13_lv_pmos[vdss])
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xml1n $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = abs(@n.xdut.xml2p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2p.nsg13_lv_pmos[vdss])
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xml2p $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+let m = abs(@n.xdut.xml2n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2n.nsg13_lv_pmos[vdss])
+let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
+let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
+echo "margin xml2n $&mp $&mn"
+if mp < margin_pos_v
+  let margin_pos_v = mp
+end
+if mn < margin_neg_v
+  let margin_neg_v = mn
+end
+echo "margin_pos_v = $&margin_pos_v"
+echo "margin_neg_v = $&margin_neg_v"
+
+* gain over windows of ten clocks between the two ends; the least is the row
+let w = 10
+let nw = kneg - kpos - w + 1
+let g = vector(nw)
+let k = 0
+while k < nw
+  let g[k] = 20 * log10(abs((vo[kpos + k + w] - vo[kpos + k]) / (vi[kpos + k + w] - vi[kpos + k])))
+  let k = k + 1
+end
+let gain_pos_db = g[0]
+let gain_neg_db = g[nw - 1]
+let gain_min_db = vecmin(g)
+let vo_first = vo[kpos]
+let vo_last = vo[kneg]
+echo "gain read from $&vo_first to $&vo_last V"
 echo "gain_min_db = $&gain_min_db"
-echo "gain_neg_db = $&gain_neg_db"
 echo "gain_pos_db = $&gain_pos_db"
-echo "cs_margin_neg_v = $&cs_margin_neg_v"
-echo "cs_margin_pos_v = $&cs_margin_pos_v"
-echo "fold_margin_neg_v = $&fold_margin_neg_v"
-echo "fold_margin_pos_v = $&fold_margin_pos_v"
+echo "gain_neg_db = $&gain_neg_db"
 .endc
 .end

@@ -46,6 +46,12 @@ cwyn outn 0 12f
 xdut vdd 0 sni sp outp outn vcm ibn p1 p1b rst rstb loris_ota1
 vnin sni sn dc 0 ac 1
 
+* probes: one Cs1 of the network for its kT/C, and the corner's temperature
+xcprobe cprobe 0 cap_cmim w=25.6u l=25.6u
+vcprobe cprobe 0 dc 0 ac 0
+btemp tempc 0 v=temper
+rtemp tempc 0 1g noisy=0
+
 * bench fixture for .op and .noise, noiseless and open (1e15 ohm) during the transient. The wells take the
 * detector's dc law (well minus stage output as the transient left it) through 100 Mohm. The
 * summing nodes are held at their transient values through 1 Mohm (about the Cs1 refresh), with
@@ -124,8 +130,38 @@ let w1 = v(xdut.well1)
 let sumcm = (v(sp) + v(sn)) / 2
 echo "fixture check, transient against op: stage 1 $t_o1cm $&o1cm, stage 2 $t_outcm $&outcm, well 1 $t_w1 $&w1, summing node $t_sum $&sumcm"
 
-* noise analysis; the saves of the transient would leave it without data
+* closed-loop bandwidth of the phase-2 network for the input noise, and Cs1 at this corner;
+* the saves of the transient would leave the small-signal analyses without data
+let tempk = v(tempc) + 273.15
+set tempk = "$&tempk"
 delete all
+alter vcprobe ac = 1
+ac dec 20 100k 1g
+let hcl = mag(v(outp, outn))
+let plateau = hcl[10]
+let k = 10
+while hcl[k] > plateau / sqrt(2)
+  let k = k + 1
+  if k >= length(hcl) - 1
+    echo "error: no closed-loop corner under 1 GHz"
+    quit 1
+  end
+end
+let f_closed_hz = real(frequency[k])
+let cs1_f = mag(i(vcprobe)[0]) / (2 * pi * real(frequency[0]))
+let fstop = f_closed_hz / 3
+set f_closed_hz = "$&f_closed_hz"
+set cs1_f = "$&cs1_f"
+echo "f_closed_hz = $&f_closed_hz"
+echo "cs1_f = $&cs1_f"
+alter vcprobe ac = 0
+
+* white input density, the least between 100 kHz and a third of the closed-loop corner
+noise v(outp, outn) vnin dec 20 100k $&fstop 1
+let white_v2hz = vecmin(noise1.inoise_spectrum * noise1.inoise_spectrum)
+set white_v2hz = "$&white_v2hz"
+
+* in-band noise
 set sqrnoise
 noise v(outp, outn) vnin dec 20 20 2k 1
 * the integrated noise is now the current plot
@@ -176,14 +212,24 @@ let noise_loads_v2 = noise_loads_v2 + part
 let part = inoise_total_n.xdut.xmpbm.nsg13_lv_nmos_flicker
 let noise_loads_v2 = noise_loads_v2 + part
 let noise_other_v2 = noise_in_band_v2 - noise_pair_v2 - noise_twins_v2 - noise_sinks_v2 - noise_loads_v2
-let dr_estimate_db = 10 * log10(0.08 / noise_in_band_v2)
+
+* Sampled terms, in band after the decimation by 256. The OTA's white noise is sampled over the
+* closed-loop noise bandwidth (pi/2 times the corner); Cs1 gives 4kT/C.
+let sampled_thermal_v2 = $white_v2hz * pi / 2 * $f_closed_hz / 256
+let ktc_v2 = 4 * 1.380649e-23 * $tempk / ($cs1_f * 256)
+let noise_total_v2 = noise_in_band_v2 + sampled_thermal_v2 + ktc_v2
+let dr_estimate_db = 10 * log10(0.08 / noise_total_v2)
 echo "noise_in_band_v2 = $&noise_in_band_v2"
 echo "noise_pair_v2 = $&noise_pair_v2"
 echo "noise_twins_v2 = $&noise_twins_v2"
 echo "noise_sinks_v2 = $&noise_sinks_v2"
 echo "noise_loads_v2 = $&noise_loads_v2"
 echo "noise_other_v2 = $&noise_other_v2"
-* estimate from .noise of the continuous phase-2 network: OTA noise only, no kT/C or sampling
+echo "white_v2hz = $white_v2hz"
+echo "sampled_thermal_v2 = $&sampled_thermal_v2"
+echo "ktc_v2 = $&ktc_v2"
+echo "noise_total_v2 = $&noise_total_v2"
+* an estimate from .noise of the continuous phase-2 network with the two sampled terms added
 echo "dr_estimate_db = $&dr_estimate_db"
 .endc
 .end

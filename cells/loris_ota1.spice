@@ -5,60 +5,71 @@
 XMINP FP INP VDD VDD sg13_lv_pmos w=13u l=9u ng=8 as=4.42e-12 ad=4.42e-12 ps=26.68e-6 pd=26.68e-6 $ 16 uA at Vsg 0.85 V, 117 um2 against 1/f
 XMINN FN INN VDD VDD sg13_lv_pmos w=13u l=9u ng=8 as=4.42e-12 ad=4.42e-12 ps=26.68e-6 pd=26.68e-6 $ 16 uA at Vsg 0.85 V, 117 um2 against 1/f
 
-* feedforward twins and their shared diode
-XMTWP FFT INP VDD VDD sg13_lv_pmos w=3.25u l=9u ng=2 as=1.105e-12 ad=1.105e-12 ps=7.18e-6 pd=7.18e-6 $ quarter of an input device
-XMTWN FFT INN VDD VDD sg13_lv_pmos w=3.25u l=9u ng=2 as=1.105e-12 ad=1.105e-12 ps=7.18e-6 pd=7.18e-6 $ quarter of an input device
-XMFFCP FFT VCN FFD VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04e-12 ad=2.04e-12 ps=12.68e-6 pd=12.68e-6 $ quarter of a fold cascode, so FFD sits at the fold level
-XMFFDP FFD FFT VSS VSS sg13_lv_nmos w=12u l=4u ng=2 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ quarter of a feedforward sink
-XMFFCN FFT VCN FFD VSS sg13_lv_nmos w=6u l=2u ng=2 as=2.04e-12 ad=2.04e-12 ps=12.68e-6 pd=12.68e-6 $ quarter of a fold cascode, so FFD sits at the fold level
-XMFFDN FFD FFT VSS VSS sg13_lv_nmos w=12u l=4u ng=2 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ quarter of a feedforward sink
+* feedforward twins and their diodes
+XMTWP TWIN INP VDD VDD sg13_lv_pmos w=6.5u l=9u ng=4 as=2.21e-12 ad=2.21e-12 ps=13.68e-6 pd=13.68e-6 $ half an input device, so each sink has fan-out 1:2 from its diode
+XMTWN TWIN INN VDD VDD sg13_lv_pmos w=6.5u l=9u ng=4 as=2.21e-12 ad=2.21e-12 ps=13.68e-6 pd=13.68e-6 $ half an input device
+* The diodes need no cascode: the fold nodes are held at a sink diode's voltage, so twin and sink
+* drains already sit at the same level.
+XMFFDP TWIN TWIN VSS VSS sg13_lv_nmos w=7.5u l=2.5u ng=4 as=2.55e-12 ad=2.55e-12 ps=17.72e-6 pd=17.72e-6 $ half a feedforward sink, L 2.5 um puts the mirror pole near 25 MHz
+XMFFDN TWIN TWIN VSS VSS sg13_lv_nmos w=7.5u l=2.5u ng=4 as=2.55e-12 ad=2.55e-12 ps=17.72e-6 pd=17.72e-6 $ half a feedforward sink
 
 * fold sinks and cascodes
-XMSFP FP FFT VSS VSS sg13_lv_nmos w=48u l=4u ng=8 as=16.32e-12 ad=16.32e-12 ps=96.68e-6 pd=96.68e-6 $ fan-out 1:2 from the twin sum, 192 um2, short enough for a fast mirror
-XMSXP FP FIXT VSS VSS sg13_lv_nmos w=96u l=6u ng=16 as=32.64e-12 ad=32.64e-12 ps=192.7e-6 pd=192.7e-6 $ fixed part, carries the load current, wide for a low Vdsat, 576 um2 against 1/f
-XMCP O1P VCN FP VSS sg13_lv_nmos w=24u l=2u ng=8 as=8.16e-12 ad=8.16e-12 ps=48.68e-6 pd=48.68e-6 $ W/L 12, leaves the fold node near 0.18 V
-XMSFN FN FFT VSS VSS sg13_lv_nmos w=48u l=4u ng=8 as=16.32e-12 ad=16.32e-12 ps=96.68e-6 pd=96.68e-6 $ fan-out 1:2 from the twin sum, 192 um2, short enough for a fast mirror
-XMSXN FN FIXT VSS VSS sg13_lv_nmos w=96u l=6u ng=16 as=32.64e-12 ad=32.64e-12 ps=192.7e-6 pd=192.7e-6 $ fixed part, carries the load current, wide for a low Vdsat, 576 um2 against 1/f
-XMCN O1N VCN FN VSS sg13_lv_nmos w=24u l=2u ng=8 as=8.16e-12 ad=8.16e-12 ps=48.68e-6 pd=48.68e-6 $ W/L 12, leaves the fold node near 0.18 V
+* Sinks run at 2.7 uA a square (gm/Id near 10), where Vgs clears vdsat by 90 mV at 85 C and
+* leaves the cascode as much. The feedforward sinks take 12.5% more than the input devices give,
+* so the first stage answers an input common-mode rise with a rising output and the common-mode
+* loop through Ci1 stays negative; the fixed sinks give up the same current to keep the balance.
+XMSFP FP TWIN VSS VSS sg13_lv_nmos w=16.875u l=2.5u ng=9 as=5.738e-12 ad=5.738e-12 ps=39.87e-6 pd=39.87e-6 $ nine diode fingers for eight, so 1.125 times the input current
+XMSXP FP FIXED VSS VSS sg13_lv_nmos w=63u l=12u ng=7 as=21.42e-12 ad=21.42e-12 ps=130.8e-6 pd=130.8e-6 $ load current less the feedforward excess, 756 um2 against 1/f
+XMCP O1P VCN FP VSS sg13_lv_nmos w=60u l=2.5u ng=8 as=20.4e-12 ad=20.4e-12 ps=125.4e-6 pd=125.4e-6 $ W/L 24, vdsat 0.15 V at 85 C; L 2.5 um keeps its replicas within 5 mV
+XMSFN FN TWIN VSS VSS sg13_lv_nmos w=16.875u l=2.5u ng=9 as=5.738e-12 ad=5.738e-12 ps=39.87e-6 pd=39.87e-6 $ 1.125 times the input current
+XMSXN FN FIXED VSS VSS sg13_lv_nmos w=63u l=12u ng=7 as=21.42e-12 ad=21.42e-12 ps=130.8e-6 pd=130.8e-6 $ load current less the feedforward excess
+XMCN O1N VCN FN VSS sg13_lv_nmos w=60u l=2.5u ng=8 as=20.4e-12 ad=20.4e-12 ps=125.4e-6 pd=125.4e-6 $ W/L 24
 
 * first-stage loads in well 1
-XML1P O1P PB1 VDD WELL1 sg13_lv_pmos w=75u l=6u ng=8 as=25.5e-12 ad=25.5e-12 ps=150.7e-6 pd=150.7e-6 $ gm/Id near 10, 450 um2 against 1/f
-XML1N O1N PB1 VDD WELL1 sg13_lv_pmos w=75u l=6u ng=8 as=25.5e-12 ad=25.5e-12 ps=150.7e-6 pd=150.7e-6 $ gm/Id near 10, 450 um2 against 1/f
+XML1P O1P PB1 VDD WELL1 sg13_lv_pmos w=150u l=12u ng=16 as=51e-12 ad=51e-12 ps=300.7e-6 pd=300.7e-6 $ gm/Id near 10, long against 1/f
+XML1N O1N PB1 VDD WELL1 sg13_lv_pmos w=150u l=12u ng=16 as=51e-12 ad=51e-12 ps=300.7e-6 pd=300.7e-6 $ gm/Id near 10, long against 1/f
 
 * second stage
-XM2P OUTP O1P VSS VSS sg13_lv_nmos w=16u l=2u ng=16 as=5.44e-12 ad=5.44e-12 ps=32.68e-6 pd=32.68e-6 $ 16 level replicas, gm/Id near 11, short for a small Miller-node load
-XML2P OUTP PD2 VDD WELL2 sg13_lv_pmos w=40u l=1.5u ng=8 as=13.6e-12 ad=13.6e-12 ps=80.68e-6 pd=80.68e-6 $ eight stage-2 diodes, gm/Id near 10, short for a fast mirror
-XCCP OUTP ZP cap_cmim w=23.1u l=23.1u $ 0.8 pF, loop crossover near 9 MHz
-XRZP ZP O1P VSS rppd w=1u l=77u b=0 $ 20 kOhm, puts the zero near the output pole
-XM2N OUTN O1N VSS VSS sg13_lv_nmos w=16u l=2u ng=16 as=5.44e-12 ad=5.44e-12 ps=32.68e-6 pd=32.68e-6 $ 16 level replicas, gm/Id near 11, short for a small Miller-node load
-XML2N OUTN PD2 VDD WELL2 sg13_lv_pmos w=40u l=1.5u ng=8 as=13.6e-12 ad=13.6e-12 ps=80.68e-6 pd=80.68e-6 $ eight stage-2 diodes, gm/Id near 10, short for a fast mirror
-XCCN OUTN ZN cap_cmim w=23.1u l=23.1u $ 0.8 pF, loop crossover near 9 MHz
-XRZN ZN O1N VSS rppd w=1u l=77u b=0 $ 20 kOhm, puts the zero near the output pole
+* Thick-oxide M2 lifts the first-stage level to 0.52 to 0.69 V, which leaves room for the sink and
+* the cascode at 85 C. It runs near weak inversion so it stays saturated at 0.2 V out.
+XM2P OUTP O1P VSS VSS sg13_hv_nmos w=192u l=1u ng=16 as=65.28e-12 ad=65.28e-12 ps=394.9e-6 pd=394.9e-6 $ 16 level fingers, 20 uA, Vdsat 0.13 V at 85 C
+XML2P OUTP PD2 VDD WELL2 sg13_lv_pmos w=25.9u l=1.5u ng=8 as=8.806e-12 ad=8.806e-12 ps=52.48e-6 pd=52.48e-6 $ sixteen stage-2 diodes, gm/Id near 10, short for a fast mirror
+XM2N OUTN O1N VSS VSS sg13_hv_nmos w=192u l=1u ng=16 as=65.28e-12 ad=65.28e-12 ps=394.9e-6 pd=394.9e-6 $ 16 level fingers
+XML2N OUTN PD2 VDD WELL2 sg13_lv_pmos w=25.9u l=1.5u ng=8 as=8.806e-12 ad=8.806e-12 ps=52.48e-6 pd=52.48e-6 $ sixteen stage-2 diodes
+
+* compensation
+* Each Miller capacitor returns to the low-impedance fold node, so the feedforward path through it
+* ends in the cascode and no nulling resistor is needed.
+XCCP OUTP FP cap_cmim w=22u l=22u $ 0.73 pF, sets the unity-gain frequency with gm1
+XCCN OUTN FN cap_cmim w=22u l=22u $ 0.73 pF
 
 * second-stage feedforward
-XMT2P T2P O1P VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ eighth of M2
-XMT2CP PD2 VC2 T2P VSS sg13_lv_nmos w=5u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=10.68e-6 pd=10.68e-6 $ holds the twin drain at the output level
-XMT2N T2N O1N VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ eighth of M2
-XMT2CN PD2 VC2 T2N VSS sg13_lv_nmos w=5u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=10.68e-6 pd=10.68e-6 $ holds the twin drain at the output level
-XMD2P PD2 PD2 VDD WREF2 sg13_lv_pmos w=5.2u l=1.5u ng=1 as=1.768e-12 ad=1.768e-12 ps=11.08e-6 pd=11.08e-6 $ eighth of a stage-2 load, 4% wider for the Vds differences of the mirror pair, well on its reference
-XMD2N PD2 PD2 VDD WREF2 sg13_lv_pmos w=5.2u l=1.5u ng=1 as=1.768e-12 ad=1.768e-12 ps=11.08e-6 pd=11.08e-6 $ eighth of a stage-2 load, 4% wider for the Vds differences of the mirror pair, well on its reference
+XMT2P T2P O1P VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ one M2 finger
+XMT2CP PD2 VC2 T2P VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ holds the twin drain at the output level
+XMT2N T2N O1N VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ one M2 finger
+XMT2CN PD2 VC2 T2N VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ holds the twin drain at the output level
+XMD2P PD2 PD2 VDD WREF2 sg13_lv_pmos w=1.56u l=1.5u ng=1 as=0.53e-12 ad=0.53e-12 ps=3.8e-6 pd=3.8e-6 $ sixteenth of a stage-2 load, 4% wider for the mirror's Vds difference
+XMD2N PD2 PD2 VDD WREF2 sg13_lv_pmos w=1.56u l=1.5u ng=1 as=0.53e-12 ad=0.53e-12 ps=3.8e-6 pd=3.8e-6 $ sixteenth of a stage-2 load
 
-* replica bias
-XMR1 FIXT VCM VDD VDD sg13_lv_pmos w=1.625u l=9u ng=1 as=0.5525e-12 ad=0.5525e-12 ps=3.93e-6 pd=3.93e-6 $ input replica, an eighth
-XMFXC FIXT VCN FIXD VSS sg13_lv_nmos w=3u l=2u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6 $ eighth of a fold cascode
-XMFXD FIXD FIXT VSS VSS sg13_lv_nmos w=12u l=6u ng=2 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ eighth of a fixed sink
-XMPBM PBD FIXT VSS VSS sg13_lv_nmos w=12u l=6u ng=2 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ copy of MFXD
-XMPBC PB1 VCN PBD VSS sg13_lv_nmos w=3u l=2u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6 $ eighth of a fold cascode
-XMPB1 PB1 PB1 VDD WREF1 sg13_lv_pmos w=9.6u l=6u ng=1 as=3.264e-12 ad=3.264e-12 ps=19.88e-6 pd=19.88e-6 $ eighth of a stage-1 load, 2.4% wider for the load's larger Vsd
-XMR3 VC2 VCM VDD VDD sg13_lv_pmos w=1.625u l=9u ng=1 as=0.5525e-12 ad=0.5525e-12 ps=3.93e-6 pd=3.93e-6 $ input replica, an eighth
-XMLV2 VC2 VC2 LVL1 VSS sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85e-12 ad=0.85e-12 ps=5.68e-6 pd=5.68e-6 $ copy of a twin cascode finger at the same density
-XMLV1 LVL1 LVL1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 $ one M2 finger, sets the stage-1 target
+* replica bias, every branch an input replica with its gate on VCM
+XMR1 FIXED VCM VDD VDD sg13_lv_pmos w=1.625u l=9u ng=1 as=0.5525e-12 ad=0.5525e-12 ps=3.93e-6 pd=3.93e-6 $ eighth of an input device
+XMFXD FIXED FIXED VSS VSS sg13_lv_nmos w=9u l=12u ng=1 as=3.06e-12 ad=3.06e-12 ps=18.68e-6 pd=18.68e-6 $ one fixed-sink finger
+XMPBM PBD FIXED VSS VSS sg13_lv_nmos w=9u l=12u ng=1 as=3.06e-12 ad=3.06e-12 ps=18.68e-6 pd=18.68e-6 $ one fixed-sink finger, drain held at the fold level like the sinks
+XMPBC PB1 VCN PBD VSS sg13_lv_nmos w=7.5u l=2.5u ng=1 as=2.55e-12 ad=2.55e-12 ps=15.68e-6 pd=15.68e-6 $ one fold-cascode finger
+XMPB1 PB1 PB1 VDD WREF1 sg13_lv_pmos w=18.75u l=12u ng=2 as=6.375e-12 ad=6.375e-12 ps=38.18e-6 pd=38.18e-6 $ eighth of a stage-1 load
 
-* cascode gate
-XMR4 VCN VCM VDD VDD sg13_lv_pmos w=1.625u l=9u ng=1 as=0.5525e-12 ad=0.5525e-12 ps=3.93e-6 pd=3.93e-6 $ input replica, an eighth
-XMCT VCN VCN VCF VSS sg13_lv_nmos w=3u l=2u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6 $ one fold-cascode finger at its density
-XMFOL VDD LVL1 VCF VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=20.68e-6 pd=20.68e-6 $ weak inversion, puts VCF (the fold level) about 0.2 V under the stage-1 target
-XMFSK VCF FIXT VSS VSS sg13_lv_nmos w=24u l=6u ng=4 as=8.16e-12 ad=8.16e-12 ps=48.68e-6 pd=48.68e-6 $ twice MFXD, sinks MR4 and the follower
+* stage-1 level: one M2 finger fed by its own replica, nothing stacked on it
+XMR3 LVL1 VCM VDD VDD sg13_lv_pmos w=1.016u l=9u ng=1 as=0.345e-12 ad=0.345e-12 ps=2.71e-6 pd=2.71e-6 $ 1.25 uA, an M2 finger's share
+XMLV1 LVL1 LVL1 VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ one M2 finger, sets the stage-1 target
+
+* cascode gates
+* VCN is a cascode diode stacked on a feedforward diode, all of the same finger width as the devices
+* they copy, so the fold nodes sit at the twin diodes' voltage at every corner.
+XMR4 VCN VCM VDD VDD sg13_lv_pmos w=6.5u l=9u ng=4 as=2.21e-12 ad=2.21e-12 ps=13.68e-6 pd=13.68e-6 $ a twin's copy
+XMCT VCN VCN FOLD VSS sg13_lv_nmos w=30u l=2.5u ng=4 as=10.2e-12 ad=10.2e-12 ps=62.72e-6 pd=62.72e-6 $ half a fold cascode
+XMFT FOLD FOLD VSS VSS sg13_lv_nmos w=7.5u l=2.5u ng=4 as=2.55e-12 ad=2.55e-12 ps=17.72e-6 pd=17.72e-6 $ a feedforward diode's copy, so the fold nodes sit at the diodes' voltage
+XMR5 VC2 VCM VDD VDD sg13_lv_pmos w=1.016u l=9u ng=1 as=0.345e-12 ad=0.345e-12 ps=2.71e-6 pd=2.71e-6 $ 1.25 uA
+XMC2T VC2 VC2 VCM VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ copy of a twin cascode, so the twin drains sit at VCM
 
 * well references
 XMIB IBN IBN VSS VSS sg13_lv_nmos w=1.7u l=10u ng=1 as=0.578e-12 ad=0.578e-12 ps=4.08e-6 pd=4.08e-6 $ narrow, keeps the pin near 0.47 V
@@ -68,39 +79,47 @@ XMW2 WREF2 IBN VSS VSS sg13_lv_nmos w=0.85u l=10u ng=1 as=0.289e-12 ad=0.289e-12
 XRW2 VDD WREF2 VSS rppd w=0.5u l=192u b=0 $ well reference 0.1 V below VDD
 
 * stage 1 CM detector
+* Its level side sits at 0.5 to 0.75 V, where an NMOS alone is too weak at ss and -40 C, so those
+* switches are transmission gates.
 XCS1P O1P WELL1 cap_cmim w=8u l=8u $ sense
 XCR1P RA1P RB1P cap_cmim w=5.6u l=5.6u $ refresh, half the sense cap
-XSA1P RA1P P1 LVL1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSB1P RB1P P1B WREF1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSC1P RA1P P1B O1P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSD1P RB1P P1 WELL1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
+XSA1P RA1P P1 LVL1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSA1PP RA1P P1B LVL1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSB1P RB1P P1B WREF1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSC1P RA1P P1B O1P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSC1PP RA1P P1 O1P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSD1P RB1P P1 WELL1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
 XCS1N O1N WELL1 cap_cmim w=8u l=8u $ sense
 XCR1N RA1N RB1N cap_cmim w=5.6u l=5.6u $ refresh, half the sense cap
-XSA1N RA1N P1 LVL1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSB1N RB1N P1B WREF1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSC1N RA1N P1B O1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSD1N RB1N P1 WELL1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
+XSA1N RA1N P1 LVL1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSA1NP RA1N P1B LVL1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSB1N RB1N P1B WREF1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSC1N RA1N P1B O1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSC1NP RA1N P1 O1N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSD1N RB1N P1 WELL1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
 
 * stage 2 CM detector
 XCS2P OUTP WELL2 cap_cmim w=10u l=10u $ sense
 XCR2P RA2P RB2P cap_cmim w=7u l=7u $ refresh, half the sense cap
-XSA2P RA2P P1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSB2P RB2P P1B WREF2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSC2P RA2P P1B OUTP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSD2P RB2P P1 WELL2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
+XSA2P RA2P P1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSB2P RB2P P1B WREF2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSC2P RA2P P1B OUTP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSD2P RB2P P1 WELL2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
 XCS2N OUTN WELL2 cap_cmim w=10u l=10u $ sense
 XCR2N RA2N RB2N cap_cmim w=7u l=7u $ refresh, half the sense cap
-XSA2N RA2N P1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSB2N RB2N P1B WREF2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSC2N RA2N P1B OUTN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSD2N RB2N P1 WELL2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
+XSA2N RA2N P1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSB2N RB2N P1B WREF2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSC2N RA2N P1B OUTN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSD2N RB2N P1 WELL2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
 
-* precharge
-XSR1P O1P RST LVL1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSR2P OUTP RST VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSR1N O1N RST LVL1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSR2N OUTN RST VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSW1 WELL1 RSTB WREF1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
-XSW2 WELL2 RSTB WREF2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6 $ minimum switch
+* precharge, the stage-1 side through transmission gates for the same reason
+XSR1P O1P RST LVL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6 $ brings the stage to its level within the reset
+XSR1PP O1P RSTB LVL1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6
+XSR2P OUTP RST VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSR1N O1N RST LVL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6 $ brings the stage to its level within the reset
+XSR1NP O1N RSTB LVL1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6
+XSR2N OUTN RST VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSW1 WELL1 RSTB WREF1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSW2 WELL2 RSTB WREF2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
 
 .ends loris_ota1
