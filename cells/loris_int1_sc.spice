@@ -10,21 +10,33 @@ XINV_SIN SINB SIN VDD VSS sg13g2_inv_1
 XINV_DP DPB DP VDD VSS sg13g2_inv_1
 XINV_DN DNB DN VDD VSS sg13g2_inv_1
 
-* sampling capacitors, top plate (PLUS) on the summing side
-XCS1P T1P B1P cap_cmim w=25.77u l=25.77u $ 1.00 pF unit at 1.5 fF/um2 plus edge
-XCS1N T1N B1N cap_cmim w=25.77u l=25.77u $ 1.00 pF unit
+* sampling capacitors, two 0.5 pF units a side, top plate (PLUS) on the summing side
+XCS1P1 T1P B1P cap_cmim w=18.2u l=18.2u $ 0.50 pF unit at 1.5 fF/um2 plus edge
+XCS1P2 T1P B1P cap_cmim w=18.2u l=18.2u $ unit
+XCS1N1 T1N B1N cap_cmim w=18.2u l=18.2u $ unit
+XCS1N2 T1N B1N cap_cmim w=18.2u l=18.2u $ unit
 
-* integrating capacitors, five units a side
-XCI1P1 S1P Y1P cap_cmim w=25.77u l=25.77u $ unit, a1 = 1/5 by unit count
-XCI1P2 S1P Y1P cap_cmim w=25.77u l=25.77u $ unit
-XCI1P3 S1P Y1P cap_cmim w=25.77u l=25.77u $ unit
-XCI1P4 S1P Y1P cap_cmim w=25.77u l=25.77u $ unit
-XCI1P5 S1P Y1P cap_cmim w=25.77u l=25.77u $ unit
-XCI1N1 S1N Y1N cap_cmim w=25.77u l=25.77u $ unit
-XCI1N2 S1N Y1N cap_cmim w=25.77u l=25.77u $ unit
-XCI1N3 S1N Y1N cap_cmim w=25.77u l=25.77u $ unit
-XCI1N4 S1N Y1N cap_cmim w=25.77u l=25.77u $ unit
-XCI1N5 S1N Y1N cap_cmim w=25.77u l=25.77u $ unit
+* integrating capacitors, ten units a side, so a1 = 2/10 by unit count
+XCI1P1 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P2 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P3 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P4 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P5 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P6 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P7 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P8 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P9 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1P10 S1P Y1P cap_cmim w=18.2u l=18.2u $ unit
+XCI1N1 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N2 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N3 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N4 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N5 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N6 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N7 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N8 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N9 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
+XCI1N10 S1N Y1N cap_cmim w=18.2u l=18.2u $ unit
 
 * top-plate switches
 * The VCM switch opens with both plates floating on the tap or pin resistance, and its charge
@@ -65,13 +77,4 @@ XRSN S1N RST VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.6
 XRYP Y1P RST VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-6 pd=2.68e-6 $ same
 XRYN Y1N RST VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-6 pd=2.68e-6 $ same
 
-* estimated wiring
-CW_B1P B1P VSS 10f
-CW_B1N B1N VSS 10f
-CW_T1P T1P VSS 5f
-CW_T1N T1N VSS 5f
-CW_S1P S1P VSS 5f
-CW_S1N S1N VSS 5f
-CW_Y1P Y1P VSS 10f
-CW_Y1N Y1N VSS 10f
 .ends
