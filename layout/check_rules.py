@@ -56,6 +56,8 @@ def tie_reach(layout, cell):
     cont = flat_region(layout, cell, CONT)
 
     nplus = (activ - psd) - nwell
+
+    # p+ with no contact on it ties nothing
     ties = ((activ & psd) - nwell).interacting(cont)
     covered = ties.minkowski_sum(disk(TIE_REACH_UM, dbu)).merged() if not ties.is_empty() else db.Region()
     far = (nplus - covered).merged()

@@ -64,7 +64,7 @@ def latchup_cases():
     case.tie(23, 0.5)
     cases.append(case)
 
-    # the kit's own deck accepts this whole strip because one end touches the reach
+    # The kit's own LU.b passes this strip, because it flags only N+ areas wholly out of reach.
     case = Case("tie_strip_end_fail")
     case.rect(ACTIV, 0, 0, 40, 1)
     case.tie(-2, 0.5)
