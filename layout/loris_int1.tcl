@@ -84,8 +84,10 @@ namespace eval int1_sc {
     variable device_y 13.0
 
     # bus rows, bottom to top
+    # Each summing and output bus has quiet neighbours, so no Metal3 run couples
+    # a summing node to an output.
     variable gate_nets {P1 P2 RST SIN SINB TH TL TS DP DPB DN DNB}
-    variable analog_nets {VSS VCM INP INN TAPH TAPM TAPL VREFP VREFN B1P B1N T1P T1N S1P S1N Y1P Y1N}
+    variable analog_nets {INP INN TAPH TAPM TAPL B1P B1N T1P T1N VREFN S1P VCM S1N VREFP Y1P VSS Y1N}
     variable reach {}
 }
 
@@ -114,6 +116,10 @@ proc int1_sc::buses {} {
     variable analog_nets
     variable reach
     set inside {SINB DPB DNB B1P B1N T1P T1N}
+
+    # S1P runs on as far as S1N, so the two summing nodes carry the same wiring load
+    dict set reach S1P [dict get $reach S1N]
+
     foreach net [concat $gate_nets $analog_nets] {
         if {$net in $gate_nets} {set y [gate_y $net]} else {set y [bus_y $net]}
         lassign [dict get $reach $net] low high
