@@ -53,7 +53,8 @@ iinjn 0 outn dc 0 ac 0
 
 * bench fixture for .op and .ac, open (1e15 ohm) during the transient. The wells take the
 * detector's dc law (well minus stage output as the transient left it) through 100 Mohm. The
-* summing nodes are held at their transient values through 1 Mohm (about the Cs1 refresh),
+* summing nodes are held at their transient values through 1 Tohm, which gives the operating point
+* a dc path and leaves the loop gain above 10 kHz as the circuit's own,
 * with 100 Mohm from the outputs closing the dc loop for the differential mode.
 vfw1p xdut.o1p fw1p dc 0
 rfw1p fw1p xdut.well1 1e15
@@ -128,8 +129,8 @@ alter rfw2p = 1e8
 alter rfw2n = 1e8
 alter rfsp = 1e8
 alter rfsn = 1e8
-alter rhsp = 1e6
-alter rhsn = 1e6
+alter rhsp = 1e12
+alter rhsn = 1e12
 
 * phase 1 network (Cs1 on VCM)
 alter vp1 dc = $vsup

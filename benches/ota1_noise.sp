@@ -77,7 +77,7 @@ rfsn fsn sn 1e15 noisy=0
 set num_threads=1
 let tclk = 976.5625n
 let tstop = 30u
-save outp outn sp sn xdut.o1p xdut.o1n xdut.well1 xdut.well2
+save outp outn sp sn xdut.o1p xdut.o1n xdut.well1 xdut.well2 tempc
 tran 2n $&tstop
 
 * averages over the last clock period, on a uniform time grid
@@ -130,39 +130,29 @@ let w1 = v(xdut.well1)
 let sumcm = (v(sp) + v(sn)) / 2
 echo "fixture check, transient against op: stage 1 $t_o1cm $&o1cm, stage 2 $t_outcm $&outcm, well 1 $t_w1 $&w1, summing node $t_sum $&sumcm"
 
-* closed-loop bandwidth of the phase-2 network for the input noise, and Cs1 at this corner;
-* the saves of the transient would leave the small-signal analyses without data
+* noise gain of the phase-2 network at 316 kHz, and Cs1 at this corner; the saves of the
+* transient would leave the small-signal analyses without data
 let tempk = v(tempc) + 273.15
 set tempk = "$&tempk"
 delete all
 alter vcprobe ac = 1
 ac dec 20 100k 1g
-let hcl = mag(v(outp, outn))
-let plateau = hcl[10]
-let k = 10
-while hcl[k] > plateau / sqrt(2)
-  let k = k + 1
-  if k >= length(hcl) - 1
-    echo "error: no closed-loop corner under 1 GHz"
-    quit 1
-  end
-end
-let f_closed_hz = real(frequency[k])
+let noise_gain = mag(v(outp, outn))[10]
 let cs1_f = mag(i(vcprobe)[0]) / (2 * pi * real(frequency[0]))
-let fstop = f_closed_hz / 3
-set f_closed_hz = "$&f_closed_hz"
+set noise_gain = "$&noise_gain"
 set cs1_f = "$&cs1_f"
-echo "f_closed_hz = $&f_closed_hz"
+echo "noise_gain = $&noise_gain"
 echo "cs1_f = $&cs1_f"
 alter vcprobe ac = 0
 
-* white input density, the least between 100 kHz and a third of the closed-loop corner
-noise v(outp, outn) vnin dec 20 100k $&fstop 1
-let white_v2hz = vecmin(noise1.inoise_spectrum * noise1.inoise_spectrum)
-set white_v2hz = "$&white_v2hz"
+* output noise of the closed phase-2 loop above half the clock rate, the part that the end of
+* phase 2 folds into the band, referred to the input through the noise gain
+set sqrnoise
+noise v(outp, outn) vnin dec 20 512k 1g 1
+let sampled_out_v2 = onoise_total
+set sampled_out_v2 = "$&sampled_out_v2"
 
 * in-band noise
-set sqrnoise
 noise v(outp, outn) vnin dec 20 20 2k 1
 * the integrated noise is now the current plot
 
@@ -213,9 +203,9 @@ let part = inoise_total_n.xdut.xmpbm.nsg13_lv_nmos_flicker
 let noise_loads_v2 = noise_loads_v2 + part
 let noise_other_v2 = noise_in_band_v2 - noise_pair_v2 - noise_twins_v2 - noise_sinks_v2 - noise_loads_v2
 
-* Sampled terms, in band after the decimation by 256. The OTA's white noise is sampled over the
-* closed-loop noise bandwidth (pi/2 times the corner); Cs1 gives 4kT/C.
-let sampled_thermal_v2 = $white_v2hz * pi / 2 * $f_closed_hz / 256
+* Sampled terms, in band after the decimation by 256: the OTA noise that the end of phase 2
+* samples, and 4kT/C of Cs1.
+let sampled_thermal_v2 = $sampled_out_v2 / ($noise_gain * $noise_gain) / 256
 let ktc_v2 = 4 * 1.380649e-23 * $tempk / ($cs1_f * 256)
 let noise_total_v2 = noise_in_band_v2 + sampled_thermal_v2 + ktc_v2
 let dr_estimate_db = 10 * log10(0.08 / noise_total_v2)
@@ -225,7 +215,7 @@ echo "noise_twins_v2 = $&noise_twins_v2"
 echo "noise_sinks_v2 = $&noise_sinks_v2"
 echo "noise_loads_v2 = $&noise_loads_v2"
 echo "noise_other_v2 = $&noise_other_v2"
-echo "white_v2hz = $white_v2hz"
+echo "sampled_out_v2 = $sampled_out_v2"
 echo "sampled_thermal_v2 = $&sampled_thermal_v2"
 echo "ktc_v2 = $&ktc_v2"
 echo "noise_total_v2 = $&noise_total_v2"

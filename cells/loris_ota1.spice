@@ -40,8 +40,8 @@ XML2N OUTN PD2 VDD WELL2 sg13_lv_pmos w=25.9u l=1.5u ng=8 as=8.806e-12 ad=8.806e
 * compensation
 * Each Miller capacitor returns to the low-impedance fold node, so the feedforward path through it
 * ends in the cascode and no nulling resistor is needed.
-XCCP OUTP FP cap_cmim w=22u l=22u $ 0.73 pF, sets the unity-gain frequency with gm1
-XCCN OUTN FN cap_cmim w=22u l=22u $ 0.73 pF
+XCCP OUTP FP cap_cmim w=25.8u l=25.8u $ 1.0 pF, about 60 degrees in both phases over the corners
+XCCN OUTN FN cap_cmim w=25.8u l=25.8u $ 1.0 pF
 
 * second-stage feedforward
 XMT2P T2P O1P VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ one M2 finger
@@ -52,15 +52,16 @@ XMD2P PD2 PD2 VDD WREF2 sg13_lv_pmos w=1.56u l=1.5u ng=1 as=0.53e-12 ad=0.53e-12
 XMD2N PD2 PD2 VDD WREF2 sg13_lv_pmos w=1.56u l=1.5u ng=1 as=0.53e-12 ad=0.53e-12 ps=3.8e-6 pd=3.8e-6 $ sixteenth of a stage-2 load
 
 * replica bias, every branch an input replica with its gate on VCM
-XMR1 FIXED VCM VDD VDD sg13_lv_pmos w=1.625u l=9u ng=1 as=0.5525e-12 ad=0.5525e-12 ps=3.93e-6 pd=3.93e-6 $ eighth of an input device
-XMFXD FIXED FIXED VSS VSS sg13_lv_nmos w=9u l=12u ng=1 as=3.06e-12 ad=3.06e-12 ps=18.68e-6 pd=18.68e-6 $ one fixed-sink finger
-XMPBM PBD FIXED VSS VSS sg13_lv_nmos w=9u l=12u ng=1 as=3.06e-12 ad=3.06e-12 ps=18.68e-6 pd=18.68e-6 $ one fixed-sink finger, drain held at the fold level like the sinks
-XMPBC PB1 VCN PBD VSS sg13_lv_nmos w=7.5u l=2.5u ng=1 as=2.55e-12 ad=2.55e-12 ps=15.68e-6 pd=15.68e-6 $ one fold-cascode finger
-XMPB1 PB1 PB1 VDD WREF1 sg13_lv_pmos w=18.75u l=12u ng=2 as=6.375e-12 ad=6.375e-12 ps=38.18e-6 pd=38.18e-6 $ eighth of a stage-1 load
+XMR1 FIXED VCM VDD VDD sg13_lv_pmos w=3.25u l=9u ng=2 as=1.105e-12 ad=1.105e-12 ps=7.86e-6 pd=7.86e-6 $ a quarter of an input device, 4 uA, enough to charge the fixed-sink gates within the reset
+XMFXD FIXED FIXED VSS VSS sg13_lv_nmos w=18u l=12u ng=2 as=6.12e-12 ad=6.12e-12 ps=37.36e-6 pd=37.36e-6 $ two fixed-sink fingers
+XMPBM PBD FIXED VSS VSS sg13_lv_nmos w=36u l=12u ng=4 as=12.24e-12 ad=12.24e-12 ps=74.72e-6 pd=74.72e-6 $ four fixed-sink fingers, drain held at the fold level like the sinks
+XMPBC PB1 VCN PBD VSS sg13_lv_nmos w=30u l=2.5u ng=4 as=10.2e-12 ad=10.2e-12 ps=62.72e-6 pd=62.72e-6 $ four fold-cascode fingers
+XMPB1 PB1 PB1 VDD WREF1 sg13_lv_pmos w=75u l=12u ng=8 as=25.5e-12 ad=25.5e-12 ps=155.4e-6 pd=155.4e-6 $ half a stage-1 load; 8 uA charges the 30 pF of load gates within the reset
 
-* stage-1 level: one M2 finger fed by its own replica, nothing stacked on it
-XMR3 LVL1 VCM VDD VDD sg13_lv_pmos w=1.016u l=9u ng=1 as=0.345e-12 ad=0.345e-12 ps=2.71e-6 pd=2.71e-6 $ 1.25 uA, an M2 finger's share
-XMLV1 LVL1 LVL1 VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ one M2 finger, sets the stage-1 target
+* stage-1 level: four M2 fingers fed by their own replica, nothing stacked on it
+* It also precharges both first-stage outputs, with the second stage's Miller load, within the reset.
+XMR3 LVL1 VCM VDD VDD sg13_lv_pmos w=4.064u l=9u ng=4 as=1.382e-12 ad=1.382e-12 ps=10.85e-6 pd=10.85e-6 $ 5 uA, four M2 fingers' share
+XMLV1 LVL1 LVL1 VSS VSS sg13_hv_nmos w=48u l=1u ng=4 as=16.32e-12 ad=16.32e-12 ps=98.72e-6 pd=98.72e-6 $ four M2 fingers, sets the stage-1 target
 
 * cascode gates
 * VCN is a cascode diode stacked on a feedforward diode, all of the same finger width as the devices
@@ -113,12 +114,12 @@ XSC2N RA2N P1B OUTN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e
 XSD2N RB2N P1 WELL2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
 
 * precharge, the stage-1 side through transmission gates for the same reason
-XSR1P O1P RST LVL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6 $ brings the stage to its level within the reset
+XSR1P O1P RST LVL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6
 XSR1PP O1P RSTB LVL1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6
-XSR2P OUTP RST VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
-XSR1N O1N RST LVL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6 $ brings the stage to its level within the reset
+XSR2P OUTP RST VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 $ low enough to keep the second stage's gain, and so the Miller load of the precharge, small
+XSR1N O1N RST LVL1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6
 XSR1NP O1N RSTB LVL1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6
-XSR2N OUTN RST VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
+XSR2N OUTN RST VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XSW1 WELL1 RSTB WREF1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
 XSW2 WELL2 RSTB WREF2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051e-12 ad=0.051e-12 ps=0.98e-6 pd=0.98e-6
 
