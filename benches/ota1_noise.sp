@@ -130,27 +130,23 @@ let w1 = v(xdut.well1)
 let sumcm = (v(sp) + v(sn)) / 2
 echo "fixture check, transient against op: stage 1 $t_o1cm $&o1cm, stage 2 $t_outcm $&outcm, well 1 $t_w1 $&w1, summing node $t_sum $&sumcm"
 
-* noise gain of the phase-2 network at 316 kHz, and Cs1 at this corner; the saves of the
-* transient would leave the small-signal analyses without data
+* Cs1 at this corner; the saves of the transient would leave the small-signal analyses without data
 let tempk = v(tempc) + 273.15
 set tempk = "$&tempk"
 delete all
 alter vcprobe ac = 1
 ac dec 20 100k 1g
-let noise_gain = mag(v(outp, outn))[10]
 let cs1_f = mag(i(vcprobe)[0]) / (2 * pi * real(frequency[0]))
-set noise_gain = "$&noise_gain"
 set cs1_f = "$&cs1_f"
-echo "noise_gain = $&noise_gain"
 echo "cs1_f = $&cs1_f"
 alter vcprobe ac = 0
 
-* output noise of the closed phase-2 loop above half the clock rate, the part that the end of
-* phase 2 folds into the band, referred to the input through the noise gain
+* Summing-node noise of the closed phase-2 loop above half the clock rate. Cs1 leaves the summing
+* nodes with this noise on it at the end of phase 2, and the sampling folds it into the band.
 set sqrnoise
-noise v(outp, outn) vnin dec 20 512k 1g 1
-let sampled_out_v2 = onoise_total
-set sampled_out_v2 = "$&sampled_out_v2"
+noise v(sp, sn) vnin dec 20 512k 1g 1
+let sampled_sum_v2 = onoise_total
+set sampled_sum_v2 = "$&sampled_sum_v2"
 
 * in-band noise
 noise v(outp, outn) vnin dec 20 20 2k 1
@@ -205,7 +201,7 @@ let noise_other_v2 = noise_in_band_v2 - noise_pair_v2 - noise_twins_v2 - noise_s
 
 * Sampled terms, in band after the decimation by 256: the OTA noise that the end of phase 2
 * samples, and 4kT/C of Cs1.
-let sampled_thermal_v2 = $sampled_out_v2 / ($noise_gain * $noise_gain) / 256
+let sampled_thermal_v2 = $sampled_sum_v2 / 256
 let ktc_v2 = 4 * 1.380649e-23 * $tempk / ($cs1_f * 256)
 let noise_total_v2 = noise_in_band_v2 + sampled_thermal_v2 + ktc_v2
 let dr_estimate_db = 10 * log10(0.08 / noise_total_v2)
@@ -215,7 +211,7 @@ echo "noise_twins_v2 = $&noise_twins_v2"
 echo "noise_sinks_v2 = $&noise_sinks_v2"
 echo "noise_loads_v2 = $&noise_loads_v2"
 echo "noise_other_v2 = $&noise_other_v2"
-echo "sampled_out_v2 = $sampled_out_v2"
+echo "sampled_sum_v2 = $sampled_sum_v2"
 echo "sampled_thermal_v2 = $&sampled_thermal_v2"
 echo "ktc_v2 = $&ktc_v2"
 echo "noise_total_v2 = $&noise_total_v2"

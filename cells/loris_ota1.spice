@@ -10,19 +10,19 @@ XMTWP TWIN INP VDD VDD sg13_lv_pmos w=6.5u l=9u ng=4 as=2.21e-12 ad=2.21e-12 ps=
 XMTWN TWIN INN VDD VDD sg13_lv_pmos w=6.5u l=9u ng=4 as=2.21e-12 ad=2.21e-12 ps=13.68e-6 pd=13.68e-6 $ half an input device
 * The diodes need no cascode: the fold nodes are held at a sink diode's voltage, so twin and sink
 * drains already sit at the same level.
-XMFFDP TWIN TWIN VSS VSS sg13_lv_nmos w=7.5u l=2.5u ng=4 as=2.55e-12 ad=2.55e-12 ps=17.72e-6 pd=17.72e-6 $ half a feedforward sink, L 2.5 um puts the mirror pole near 25 MHz
-XMFFDN TWIN TWIN VSS VSS sg13_lv_nmos w=7.5u l=2.5u ng=4 as=2.55e-12 ad=2.55e-12 ps=17.72e-6 pd=17.72e-6 $ half a feedforward sink
+XMFFDP TWIN TWIN VSS VSS sg13_lv_nmos w=12u l=4u ng=4 as=4.08e-12 ad=4.08e-12 ps=26.72e-6 pd=26.72e-6 $ half a feedforward sink
+XMFFDN TWIN TWIN VSS VSS sg13_lv_nmos w=12u l=4u ng=4 as=4.08e-12 ad=4.08e-12 ps=26.72e-6 pd=26.72e-6 $ half a feedforward sink
 
 * fold sinks and cascodes
 * Sinks run at 2.7 uA a square (gm/Id near 10), where Vgs clears vdsat by 90 mV at 85 C and
-* leaves the cascode as much. The feedforward sinks take 12.5% more than the input devices give,
-* so the first stage answers an input common-mode rise with a rising output and the common-mode
-* loop through Ci1 stays negative; the fixed sinks give up the same current to keep the balance.
-XMSFP FP TWIN VSS VSS sg13_lv_nmos w=16.875u l=2.5u ng=9 as=5.738e-12 ad=5.738e-12 ps=39.87e-6 pd=39.87e-6 $ nine diode fingers for eight, so 1.125 times the input current
-XMSXP FP FIXED VSS VSS sg13_lv_nmos w=63u l=12u ng=7 as=21.42e-12 ad=21.42e-12 ps=130.8e-6 pd=130.8e-6 $ load current less the feedforward excess, 756 um2 against 1/f
-XMCP O1P VCN FP VSS sg13_lv_nmos w=60u l=2.5u ng=8 as=20.4e-12 ad=20.4e-12 ps=125.4e-6 pd=125.4e-6 $ W/L 24, vdsat 0.15 V at 85 C; L 2.5 um keeps its replicas within 5 mV
-XMSFN FN TWIN VSS VSS sg13_lv_nmos w=16.875u l=2.5u ng=9 as=5.738e-12 ad=5.738e-12 ps=39.87e-6 pd=39.87e-6 $ 1.125 times the input current
-XMSXN FN FIXED VSS VSS sg13_lv_nmos w=63u l=12u ng=7 as=21.42e-12 ad=21.42e-12 ps=130.8e-6 pd=130.8e-6 $ load current less the feedforward excess
+* leaves the cascode as much. The feedforward mirror's pole (near 15 MHz at L 4 um) must stay
+* well above the loop's crossover, or its lag turns the cancelled common-mode current into gain
+* through Ci1.
+XMSFP FP TWIN VSS VSS sg13_lv_nmos w=24u l=4u ng=8 as=8.16e-12 ad=8.16e-12 ps=53.44e-6 pd=53.44e-6 $ cancels the input device's current, 96 um2 against 1/f
+XMSXP FP FIXED VSS VSS sg13_lv_nmos w=72u l=12u ng=8 as=24.48e-12 ad=24.48e-12 ps=149.4e-6 pd=149.4e-6 $ carries the load current, 864 um2 against 1/f
+XMCP O1P VCN FP VSS sg13_lv_nmos w=60u l=2.5u ng=8 as=20.4e-12 ad=20.4e-12 ps=125.4e-6 pd=125.4e-6 $ W/L 24, vdsat 0.15 V at 85 C
+XMSFN FN TWIN VSS VSS sg13_lv_nmos w=24u l=4u ng=8 as=8.16e-12 ad=8.16e-12 ps=53.44e-6 pd=53.44e-6 $ cancels the input device's current
+XMSXN FN FIXED VSS VSS sg13_lv_nmos w=72u l=12u ng=8 as=24.48e-12 ad=24.48e-12 ps=149.4e-6 pd=149.4e-6 $ carries the load current
 XMCN O1N VCN FN VSS sg13_lv_nmos w=60u l=2.5u ng=8 as=20.4e-12 ad=20.4e-12 ps=125.4e-6 pd=125.4e-6 $ W/L 24
 
 * first-stage loads in well 1
@@ -68,7 +68,7 @@ XMLV1 LVL1 LVL1 VSS VSS sg13_hv_nmos w=48u l=1u ng=4 as=16.32e-12 ad=16.32e-12 p
 * they copy, so the fold nodes sit at the twin diodes' voltage at every corner.
 XMR4 VCN VCM VDD VDD sg13_lv_pmos w=6.5u l=9u ng=4 as=2.21e-12 ad=2.21e-12 ps=13.68e-6 pd=13.68e-6 $ a twin's copy
 XMCT VCN VCN FOLD VSS sg13_lv_nmos w=30u l=2.5u ng=4 as=10.2e-12 ad=10.2e-12 ps=62.72e-6 pd=62.72e-6 $ half a fold cascode
-XMFT FOLD FOLD VSS VSS sg13_lv_nmos w=7.5u l=2.5u ng=4 as=2.55e-12 ad=2.55e-12 ps=17.72e-6 pd=17.72e-6 $ a feedforward diode's copy, so the fold nodes sit at the diodes' voltage
+XMFT FOLD FOLD VSS VSS sg13_lv_nmos w=12u l=4u ng=4 as=4.08e-12 ad=4.08e-12 ps=26.72e-6 pd=26.72e-6 $ a feedforward diode's copy, so the fold nodes sit at the diodes' voltage
 XMR5 VC2 VCM VDD VDD sg13_lv_pmos w=1.016u l=9u ng=1 as=0.345e-12 ad=0.345e-12 ps=2.71e-6 pd=2.71e-6 $ 1.25 uA
 XMC2T VC2 VC2 VCM VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ copy of a twin cascode, so the twin drains sit at VCM
 
