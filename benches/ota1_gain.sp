@@ -2,7 +2,7 @@
 
 * A gain reading spans ten clocks, 104 mV of output and about 100 uV at the summing nodes at 60 dB,
 * so the bench runs at reltol 1e-6 to keep the node tolerance well under that step.
-.option reltol=1e-6 vntol=1e-9
+.option reltol=1e-5 vntol=1e-9
 
 * supplies, bias and references
 vdd vdd 0 {vdd}

@@ -70,3 +70,65 @@ Comparator offset that followed the last bit
 The NOR latch loaded the two StrongARM outputs differently in each of its states, which alone
 gave more than 1 mV of offset that alternated with the bit. A small buffer on each output, which
 always starts from the same low state, now isolates the latch.
+
+First-stage level and headroom at 85 C
+--------------------------------------
+
+The first OTA1 left no room for two saturated NMOS devices under the first-stage output at
+ff_hot: the fold cascode and the fixed sinks sat 40 and 23 mV from the edge and ota1_gain read
+49.8 dB. Moving M2 to sg13_hv_nmos lifted the level to 0.54 to 0.71 V, but the replicas that set
+the fold nodes then ran their cascodes in triode. A replica diode's gate sits a Vgs above ground,
+below the fold node plus a vdsat, so no cascode on it can saturate while the sinks run near weak
+inversion. FIXD, TWIND and the first-stage level were 30, 56 and 32 mV off at tt.
+
+We turned the bias round. VCN is now a cascode diode stacked on a copy of the feedforward diode,
+all built from the same finger width, so the fold nodes sit at the feedforward diodes' own voltage
+at every corner and the twin diodes need no cascode. The sinks moved to about 2.7 uA a square,
+where Vgs clears vdsat by about 0.1 V at 85 C. The fixed sinks lost their degeneration, because
+each millivolt under them came out of the cascode's margin. ota1_gain now reads 77 to 81 dB, with
+at least 64 mV of vds - vdsat on every main device at +-0.3 V, and both stage levels within 3 mV
+(development runs at the three corners, 2026-12-25 22:40 UTC).
+
+One replica still misses: the load-bias cascode copies the fold node 8.4 mV high at ff_hot. Its
+drain sits at the load diode's gate, 0.27 V above the first-stage output there, and the drain
+conductance of an L 2 to 2.5 um cascode carries that into 10 mV of Vgs. Lengthening it from 2 to
+2.5 um moved the offset from 8.1 to 7.5 mV.
+
+Common-mode oscillation from the feedforward mirror
+---------------------------------------------------
+
+With the sinks resized, the clocked integrator oscillated in common mode at about 1.2 MHz after
+reset at every corner, its outputs swinging 0.1 to 0.9 V, while the same OTA with its inputs held
+settled. Each side is non-inverting, so Ci1 closes a positive common-mode loop. The feedforward
+mirror cancels the input devices' common-mode current only below its pole, and above it the
+residue is in quadrature, which the Miller integrator turns back into phase. The loop gain is
+then about beta times the crossover frequency over the mirror pole, 2.3 with a 4.5 MHz mirror
+pole. Twins of half the input device (fan-out 1:2 from each diode) and a shorter mirror raised the
+pole, and the oscillation stopped.
+
+A deliberate 12.5% over-cancellation, tried so that the dc common-mode loop would keep a known
+sign, made matters worse. It raised the phase-1 common-mode loop gain to 1.12 at 400 kHz, against
+0.44 with exact cancellation (ota1_cm_loop at tt), so the sinks now cancel exactly.
+
+Reset that did not precharge the first stage
+--------------------------------------------
+
+int1_settle at ss_cold read 488 ns. At the step the first-stage outputs were still 0.3 V under
+their level, because reset had not brought them there. The level diode gave 1.25 uA into both
+first-stage outputs, which the Miller capacitors load through a second stage barely held by its
+output reset switch. The load bias charged 30 pF of load gates from a 2 uA replica, and the fixed
+bias charged 13 pF from 2 uA. The level branch now runs at 5 uA, the load and fixed replicas at 8
+and 4 uA, and the output reset switches are wider. int1_settle reads 118 to 151 ns over the
+corners and the 85 C crossing, with integrator 1's network extracted.
+
+Noise of the feedforward sinks
+------------------------------
+
+The feedforward sinks, not the input pair, set OTA1's in-band noise. Their gm is close to the
+input devices' while their area is small, because a large gate slows the mirror whose pole keeps
+the common-mode loop stable. At L 2.5 um the sinks gave 1.1e-9 V2 in band at ff_hot against
+2.3e-10 from the pair; at L 4 um they give 4.7e-10, and the phase-1 common-mode loop gain at
+ff_hot rises to 0.49 against its 0.5 limit. The noise bench's sampled term also came out larger
+than the plan's estimate: the summing nodes carry the second stage's wideband noise through Ci1,
+and Cs1 takes it away at the end of phase 2. The DR estimate stays under the 80 dB row
+(signoff/pending).

@@ -145,3 +145,103 @@ Second review
      - The two diodes share their input and gate nodes, so twin and diode noise reaches both sinks
        as common mode.
      - ota1_noise, split by device.
+
+Review of the first landing
+---------------------------
+
+The circuits of the first landing were reviewed by reading the netlists and benches, with short
+runs of the OTA benches and a hunt for the whole-loop simulator stop in an ngspice-45 built
+outside the project. Findings 22 to 26 review the fixes first suggested for findings 14 to 18,
+before any of them was built. The last column names what covers each finding in this project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Whole-loop transients stop with "timestep too small" and every node NaN after the stop
+       (loop_test at ss_cold and its four mismatch samples, loop_overload, some start-ups).
+     - blocking
+     - The stop is the simulator's; runs that still stop stand as pending rows whose reason starts
+       with "tool: ngspice-45", with the time of the stop and the block rows that stand in. A short
+       reproduction deck is kept for a fixed simulator.
+     - loop_test, loop_normal, loop_overload and int_startup in the sign-off run; the reproduction
+       deck in tests/cases.
+   * - 15
+     - The first-stage level left no room for the fold cascode and sinks at ff_hot
+       (ota1_gain 49.8 dB).
+     - blocking
+     - sg13_hv_nmos second stage; fold nodes at the feedforward diodes' voltage; sinks near 2.7 uA
+       a square; a cascode of W/L 24.
+     - ota1_gain at every corner with the margins of every main device at +-0.3 V
+       (ota1_headroom_pos, ota1_headroom_neg) and their 3-sigma rows over 16 samples.
+   * - 16
+     - The replica cascodes ran in triode, so the first-stage level was 22.6 mV off at ff_hot.
+     - serious
+     - Replicas without cascodes where a diode sets the fold voltage; every replica drain printed
+       against the fold node.
+     - ota1_gain (ota1_replica_twin, ota1_replica_load, ota1_replica_cascode, ota1_stage1_level and
+       its 3-sigma row).
+   * - 17
+     - Sinks and loads, not the pair, set OTA1's noise; DR 79.2 dB.
+     - blocking
+     - Larger feedforward sinks within what the common-mode loop allows; the bench adds the kT/C of
+       Cs1 and the sampled term; the row gates.
+     - ota1_noise at every corner (ota1_noise_dr, unmet, in signoff/pending).
+   * - 18
+     - A fixed nulling resistor cannot follow gm over the corners; 30.4 degrees at ff, -40 C.
+     - serious
+     - Indirect compensation into the fold node, no resistor; 1 pF for about 60 degrees.
+     - ota1_loop and ota2_loop in both phase networks at every corner and at ff, -40 C
+       (ota1_stability, ota1_stability_p1, ota1_stability_ff_cold); int1_settle and its 85 C crossing.
+   * - 19
+     - The bottom-plate delay was timed on the wrong line and spread 2.93 to 5.03 ns; the
+       non-overlap gaps were held by no row.
+     - serious
+     - The delay is timed at the select lines with the real comparator; a row on the gaps.
+     - clk_phases at every corner.
+   * - 20
+     - Benches that did not show the circuit as built (transient fallback, a hold the circuit
+       lacks, ideal supply capacitors, wire capacitors counted twice, OTA2 biased by another diode).
+     - serious
+     - Each bench fixed where it stood; see the design notes.
+     - the benches named, at every corner.
+   * - 21
+     - int1_settle was called met before the extracted run, and the dr row hid its predicted miss.
+     - minor
+     - The pending list carries int1_settle until integrator 1 is drawn whole, and dr with its
+       estimate.
+     - signoff/pending.
+   * - 22
+     - An hv second stage lifts the level above what replica-fed nodes can reach.
+     - blocking
+     - The level branch has nothing stacked on it, and no replica-fed node needs more than the
+       level plus a vdsat.
+     - ota1_gain margins and levels at every corner.
+   * - 23
+     - The stage-2 twins ran at the wrong drain voltage.
+     - serious
+     - The twin cascode gate comes from a diode returned to VCM, so the twin drains sit at the
+       output level.
+     - ota1_stage2_level and its 3-sigma row.
+   * - 24
+     - A triode nulling resistor cannot track gm2 at that level.
+     - blocking
+     - Indirect compensation, as for finding 18.
+     - ota1_loop, both phases, every corner and crossing.
+   * - 25
+     - The degeneration figures disagreed and cost headroom and the feedforward pole.
+     - serious
+     - No degeneration; the sinks' noise is met by area within the common-mode loop's limit.
+     - ota1_noise, ota1_cm_loop in both phases.
+   * - 26
+     - A checkpointed whole-loop run splits its record, and a retried segment does not repeat
+       the uninterrupted one.
+     - serious
+     - Checkpointed runs are not used for any row (design notes).
+     - loop_test, loop_normal, loop_overload.
