@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop test lock clean
+.PHONY: all loop loop-stop test lock clean
 
 all: test
 
@@ -25,6 +25,26 @@ loop:
 	  echo "$$summary" | grep -q "[ ,]$$name=" || { echo "loop: no $$name in: $$summary"; exit 1; }; \
 	done; \
 	echo "$$summary"
+
+# Reproduction of the whole-loop simulator stop, outside CI: it passes only on a simulator that runs
+# the deck through, and ngspice-45 stops a few ns after the first rising CLK edge.
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+STOP_OUT := build/loop_stop
+loop-stop:
+	@mkdir -p $(STOP_OUT)
+	@models=$(KIT)/libs.tech/ngspice/models; \
+	{ for lib in MOSlv:mos_tt_mismatch MOShv:mos_tt_mismatch RES:res_typ_mismatch CAP:cap_typ_mismatch \
+	             HBT:hbt_typ_mismatch DIO:dio_tt; do \
+	    echo ".lib $$models/corner$${lib%%:*}.lib $${lib#*:}"; done; \
+	  echo ".include $$models/sg13g2_bondpad.lib"; \
+	  echo ".include $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; } > $(STOP_OUT)/header.spice
+	@{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
+	  for model in mosvar psp103 psp103_nqs r3_cmc; do echo "osdi $(KIT)/libs.tech/ngspice/osdi/$$model.osdi"; done; \
+	} > $(STOP_OUT)/.spiceinit
+	@SPICE_USERINIT_DIR=$(STOP_OUT) ngspice -b tests/cases/loop_stop.sp > $(STOP_OUT)/run.log 2>&1; \
+	grep -hi 'timestep too small\|loop_stop_' $(STOP_OUT)/run.log; \
+	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
 # every configuration, then the open items
 test:
