@@ -1,9 +1,9 @@
 loop_stop: whole modulator at tt with mismatch sample 2, up to the first clock edges
-* Reproduction of the whole-loop simulator stop (make loop-stop).
-* A simulator that restores the last accepted solution after a rejected step runs to 2.6 us and
-* prints "loop_stop_reached_end = 1".
-* ngspice-45 stops a few ns after the first rising CLK edge at 2.0 us with "timestep too small"
-* and prints "loop_stop_reached_end = 0" and the time of the stop.
+* Reproduction of the whole-loop simulator stop (make loop-stop), about 15 s of run time.
+* A correct simulator runs to 2.6 us and prints "loop_stop_reached_end = 1". An ngspice build that
+* restores the last accepted solution after a rejected step ran this mismatch sample through.
+* ngspice-45 stops at 2.00067 us, 0.7 ns into the first rising CLK edge, with "Timestep too small"
+* at node clk, and prints "loop_stop_reached_end = 0" and the time. Every device then reads NaN.
 
 * corner header and OSDI models come from the make target, for the kit under PDK_ROOT
 .include ../../build/loop_stop/header.spice
