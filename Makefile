@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png
+.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png gain-check
 
 all: test
 
@@ -47,7 +47,7 @@ loop-stop:
 	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
 # every configuration, then the open items; the drawn cells and their rule checks come first
-test: layout layout-rules-test layout-rules
+test: gain-check layout layout-rules-test layout-rules
 	@mkdir -p $(LOG)
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
@@ -64,6 +64,13 @@ test: layout layout-rules-test layout-rules
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "signoff: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0 -a $$passed -gt 0
+
+# ota1_gain's readings on an amplifier of known gain (60 dB)
+gain-check:
+	@mkdir -p build
+	@ngspice -b tests/cases/ota1_gain_known.sp > build/ota1_gain_known.log 2>&1; \
+	grep -h 'gain_min_db\|known_gain_error_db\|ota1_gain_known:' build/ota1_gain_known.log; \
+	grep -q '^ota1_gain_known: pass' build/ota1_gain_known.log
 
 # drawn cells, written to build/layout by Magic in batch mode
 MAGIC ?= magic

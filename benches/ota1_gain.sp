@@ -1,7 +1,7 @@
 * ota1_gain: loris_ota1 gain over the output swing, clocked integrator staircase
 
-* A gain reading spans ten clocks, 104 mV of output and about 100 uV at the summing nodes at 60 dB,
-* so the bench runs at reltol 1e-6 to keep the node tolerance well under that step.
+* A gain reading spans ten clocks, 104 mV of output and about 100 uV at the summing nodes at 60 dB.
+* At reltol 1e-5 the node tolerance is near 4 uV, well under that step; 1e-6 moved the gain by 0.1 dB.
 .option reltol=1e-5 vntol=1e-9
 
 * supplies, bias and references
@@ -117,50 +117,7 @@ echo "replica_twin_mv = $&replica_twin_mv"
 echo "replica_load_mv = $&replica_load_mv"
 echo "replica_cascode_mv = $&replica_cascode_mv"
 
-* readings at the end of phase 2 of each clock of the falling ramp, from about +0.33 V to -0.33 V
-let n = 64
-let vo = vector(n)
-let vi = vector(n)
-let k = 0
-while k < n
-  let i = floor((10n + (69 + k) * tclk - 5n) / 2n + 0.5)
-  let vo[k] = vod[i]
-  let vi[k] = vid[i]
-  let k = k + 1
-end
-
-* ends of the swing: the last reading at or above +0.3 V and the first at or below -0.3 V, and
-* the weights that interpolate a reading pair to exactly +-0.3 V
-let kpos = 0
-let kneg = n - 1
-let k = 0
-while k < n
-  if vo[k] >= 0.3
-    let kpos = k
-  end
-  let k = k + 1
-end
-let k = n - 1
-while k >= 0
-  if vo[k] <= -0.3
-    let kneg = k
-  end
-  let k = k - 1
-end
-if vo[kpos] < 0.3
-  echo "error: the ramp does not reach +0.3 V"
-  quit 1
-end
-if vo[kneg] > -0.3
-  echo "error: the ramp does not reach -0.3 V"
-  quit 1
-end
-let xpos = (vo[kpos] - 0.3) / (vo[kpos] - vo[kpos + 1])
-let xneg = (vo[kneg] + 0.3) / (vo[kneg] - vo[kneg - 1])
-let ifirst = floor((10n + (69 + kpos) * tclk - 5n) / 2n + 0.5)
-let ifirst2 = floor((10n + (70 + kpos) * tclk - 5n) / 2n + 0.5)
-let ilast = floor((10n + (69 + kneg) * tclk - 5n) / 2n + 0.5)
-let ilast2 = floor((10n + (68 + kneg) * tclk - 5n) / 2n + 0.5)
+.include benches/ota1_gain_read.inc
 
 * headroom, vds - vdsat, of every main device of both stages at exactly +0.3 V and -0.3 V
 let margin_pos_v = 1
@@ -308,23 +265,5 @@ end
 echo "margin_pos_v = $&margin_pos_v"
 echo "margin_neg_v = $&margin_neg_v"
 
-* gain over windows of ten clocks between the two ends; the least is the row
-let w = 10
-let nw = kneg - kpos - w + 1
-let g = vector(nw)
-let k = 0
-while k < nw
-  let g[k] = 20 * log10(abs((vo[kpos + k + w] - vo[kpos + k]) / (vi[kpos + k + w] - vi[kpos + k])))
-  let k = k + 1
-end
-let gain_pos_db = g[0]
-let gain_neg_db = g[nw - 1]
-let gain_min_db = vecmin(g)
-let vo_first = vo[kpos]
-let vo_last = vo[kneg]
-echo "gain read from $&vo_first to $&vo_last V"
-echo "gain_min_db = $&gain_min_db"
-echo "gain_pos_db = $&gain_pos_db"
-echo "gain_neg_db = $&gain_neg_db"
 .endc
 .end
