@@ -4,7 +4,7 @@
 xsc VDD VSS VCM VREFP VREFN Y1P Y1N S2P S2N Y2P Y2N P1 P1D P2 P2D DP DN RST loris_int2_sc
 xota VDD VSS S2N S2P Y2P Y2N VCM IBN P1 P1B RST RSTB loris_ota2
 
-* estimated wiring between the network and the OTA
+* estimated wiring of the nets between the network and the OTA, the whole net
 cw_s2p S2P VSS 5f
 cw_s2n S2N VSS 5f
 cw_y2p Y2P VSS 8f

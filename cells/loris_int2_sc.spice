@@ -45,15 +45,12 @@ XRSN S2N RST VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1
 XRYP Y2P RST VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-6 pd=1.68e-6 $ same
 XRYN Y2N RST VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-6 pd=1.68e-6 $ same
 
-* estimated wiring
+* estimated wiring inside the cell
+* Nets that leave the cell (S2P, S2N, Y2P, Y2N) carry their wiring in loris_int2, once per net.
 CW_B2P B2P VSS 4f
 CW_B2N B2N VSS 4f
 CW_D2P D2P VSS 3f
 CW_D2N D2N VSS 3f
 CW_T2P T2P VSS 4f
 CW_T2N T2N VSS 4f
-CW_S2P S2P VSS 5f
-CW_S2N S2N VSS 5f
-CW_Y2P Y2P VSS 8f
-CW_Y2N Y2N VSS 8f
 .ends
