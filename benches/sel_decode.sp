@@ -11,13 +11,11 @@
 .csparam vrefp = {vrefp}
 .csparam vrefn = {vrefn}
 
-* supply and references, each through its source resistance
-vsupply vdd_src 0 pwl(0 0 200n {vdd})
-rsupply vdd_src vdd 0.5
-
-* on-chip decoupling; without it the supply node stalled the time step at clock edges
-cdecap vdd vss 100p
+* supply straight from the bench source, as in the whole-modulator benches
+vsupply vdd 0 pwl(0 0 200n {vdd})
 vground vss 0 0
+
+* references, each through its source resistance
 vrefp_src refp_src 0 {vrefp}
 rrefp refp_src vrefp 10
 vrefn_src refn_src 0 {vrefn}
@@ -58,8 +56,8 @@ xsc vdd vss inp inn vcm vrefp vrefn taph tapm tapl s1p s1n y1p y1n
 + p1 p1d p2 p2d dp dn sin th tl ts rst loris_int1_sc
 xota vdd vss s1n s1p y1p y1n vcm ibn1 p1 p1b rst rstb loris_ota1
 
-* OTA2 bias diode
-xibn2 ibn2 ibn2 vss vss sg13_lv_nmos w=0.85u l=10u ng=1 as=2.89e-13 ad=2.89e-13 ps=2.38e-6 pd=2.38e-6
+* OTA2's own bias diode (XMIB of loris_ota2)
+xibn2 ibn2 ibn2 vss vss sg13_lv_nmos w=0.6u l=10u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6
 
 * integrator 2 sampling path on Y1P and Y1N, its summing side held at VCM
 xcs2p t2p b2p cap_cmim w=12.85u l=12.85u
