@@ -1,72 +1,194 @@
-clk_phases: loris_clkgen phase timing, top-plate to bottom-plate delays and non-overlap gaps
+clk_phases: loris_clkgen in loris_top, top-plate to bottom-plate delays and non-overlap gaps
+
+.include cells/loris_int1.spice
+.include cells/loris_int2.spice
+.include cells/loris_top.spice
+
 .param tclk = 976.5625n
+.param tstart = 1u
+.param trst = {tstart + 2.75*tclk}
+.param ttest = {tstart + 5.75*tclk}
+.param tstop = {tstart + 13*tclk + 60n}
+.csparam tclk = {tclk}
+.csparam tstart = {tstart}
+.csparam tstop = {tstop}
 .csparam vlogic = {vdd}
 
-* The clock generator alone, reset released, test mode off, Q held high, each line loaded with its
-* switch gates and wiring. Edges are taken after 1.3 us, past the supply ramp and the first clock.
+* supply and references
 vsupply vdd 0 pwl(0 0 200n {vdd})
 vground vss 0 0
-vclk clk_src 0 pulse(0 {vdd} 1u 1n 1n {tclk/2 - 1n} {tclk})
+vrefp_src refp_src 0 {vrefp}
+rrefp refp_src vrefp 10
+vrefn_src refn_src 0 {vrefn}
+rrefn refn_src vrefn 10
+vvcm_src vcm_src 0 {vcm}
+rvcm vcm_src vcm 10
+
+* clock and reset from the tester
+vclk clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
 rclk clk_src clk 100
-vrun run_src 0 {vdd}
-rrst_n run_src rst_n 1k
-rready run_src ready 1k
-vlow low_src 0 0
-rtest low_src test 1k
-rsel1 low_src sel1 1k
-rsel0 low_src sel0 1k
-* comparator latch held at a one
-vq q 0 {vdd}
-vqb qb 0 0
-xclk vdd vss clk rst_n ready test sel1 sel0 q qb
-+ p1 p1b p1d p2 p2d clkc dp dn sin th tl ts rst rstb bs loris_clkgen
-cp1 p1 vss 150f
-cp1b p1b vss 150f
-cp1d p1d vss 150f
-cp2 p2 vss 150f
-cp2d p2d vss 150f
-cdp dp vss 100f
-cdn dn vss 100f
-csin sin vss 100f
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst + 1n} {vdd})
+rrst rst_src rst_n 1k
+
+* Normal mode for clocks 3 to 5, then test mode with SEL at 01, 10, 00 and 11 for two clocks each,
+* so every select line moves. Each change comes in mid phase 2.
+vtest test_src 0 pwl(0 0 {ttest} 0 {ttest + 1n} {vdd})
+rtest test_src test 1k
+vsel1 sel1_src 0 pwl(0 0 {ttest + 2*tclk} 0 {ttest + 2*tclk + 1n} {vdd}
++ {ttest + 4*tclk} {vdd} {ttest + 4*tclk + 1n} 0 {ttest + 6*tclk} 0 {ttest + 6*tclk + 1n} {vdd})
+rsel1 sel1_src sel1 1k
+vsel0 sel0_src 0 pwl(0 {vdd} {ttest + 2*tclk} {vdd} {ttest + 2*tclk + 1n} 0
++ {ttest + 6*tclk} 0 {ttest + 6*tclk + 1n} {vdd})
+rsel0 sel0_src sel0 1k
+
+* analog inputs at VCM through the pins
+rinp inp vcm 1k
+rinn inn vcm 1k
+cbs bs vss 10f
+
+xdut vdd vss clk inp inn vrefp vrefn vcm rst_n test sel1 sel0 bs loris_top
+
 .control
-save p1 p1d p2 p2d sin dp
-tran 0.1n 4u 0 1n
-let vhalf = vlogic/2
-meas tran t_p1f when v(p1)=$&vhalf fall=1 td=1.3u
-meas tran t_p1df when v(p1d)=$&vhalf fall=1 td=1.3u
-meas tran t_sinf when v(sin)=$&vhalf fall=1 td=1.3u
-meas tran t_p2r when v(p2)=$&vhalf rise=1 td=1.3u
-meas tran t_p2f when v(p2)=$&vhalf fall=1 td=1.3u
-meas tran t_p2df when v(p2d)=$&vhalf fall=1 td=1.3u
-meas tran t_dpf when v(dp)=$&vhalf fall=1 td=1.3u
-meas tran t_p1r when v(p1)=$&vhalf rise=1 td=1.3u
-meas tran t_p1dr when v(p1d)=$&vhalf rise=1 td=1.3u
-meas tran t_sinr when v(sin)=$&vhalf rise=1 td=1.3u
-* P1 to P1D and P2 to P2D: the bottom-plate delay; the selects after their delayed phase;
-* the gaps between one phase's select falling and the other phase rising
-let d1 = (t_p1df - t_p1f)*1e9
-let s1 = (t_sinf - t_p1df)*1e9
-let g12 = (t_p2r - t_sinf)*1e9
-let d2 = (t_p2df - t_p2f)*1e9
-let s2 = (t_dpf - t_p2df)*1e9
-let g21 = (t_p1r - t_dpf)*1e9
-let w1 = (t_p1dr - t_sinr)*1e9
-echo "p1d_delay_ns = $&d1"
-echo "sin_after_p1d_ns = $&s1"
-echo "gap12_ns = $&g12"
-echo "p2d_delay_ns = $&d2"
-echo "dp_after_p2d_ns = $&s2"
-echo "gap21_ns = $&g21"
-echo "sin_lead_ns = $&w1"
-let delay_min_ns = d1
-if d2 < delay_min_ns
-  let delay_min_ns = d2
+save clk xdut.p1 xdut.p2 xdut.p1d xdut.p2d xdut.sin xdut.th xdut.tl xdut.ts xdut.dp xdut.dn
+tran 0.1n $&tstop 0 0.5n
+let nend = length(time)
+if time[nend - 1] < tstop - 1n
+  echo "clk_phases: transient ended early"
+  quit 1
 end
-let delay_max_ns = d1
-if d2 > delay_max_ns
-  let delay_max_ns = d2
+let vh = vlogic/2
+
+* No switch conducts with its gate at 0.3 V, because every switch source sits at VREFN or above.
+* The non-overlap gap is taken at that level, from the last line of one phase falling to the
+* first line of the other phase rising.
+let voff = 0.3
+
+let dmin = 1
+let dmax = -1
+let gmin = 1
+let counts = vector(8)*0
+let lowest = vector(8)*0 + 1
+let highest = vector(8)*0
+
+* clocks 3 to 12
+let k = 3
+while k <= 12
+  let tk = tstart + k*tclk
+  let tp1f = -1
+  meas tran tp1f when v(xdut.p1)=$&vh fall=1 td=$&tk > /dev/null
+  let tp2r = -1
+  meas tran tp2r when v(xdut.p2)=$&vh rise=1 td=$&tp1f > /dev/null
+  let tp2f = -1
+  meas tran tp2f when v(xdut.p2)=$&vh fall=1 td=$&tp2r > /dev/null
+  let tp1r = -1
+  meas tran tp1r when v(xdut.p1)=$&vh rise=1 td=$&tp2f > /dev/null
+  if tp1f < tk | tp2r < tp1f | tp2f < tp2r | tp1r < tp2f
+    echo "clk_phases: phase edges missing in clock $&k"
+    quit 1
+  end
+  let tlate = tp1r + 20e-9
+
+  * Each line that is high when its phase ends is timed to its own fall: at half supply for the
+  * bottom-plate delay, at 0.3 V for the gap. It must be off before the other phase starts.
+  let lastoff1 = -1
+  let lastoff2 = -1
+  let firston1 = 1
+  let firston2 = 1
+  let line = 0
+  foreach name p1 p1d sin th tl ts p2 p2d dp dn
+    if line < 6
+      let tref = tp1f
+      let tnext = tp2r
+    else
+      let tref = tp2f
+      let tnext = tp1r
+    end
+    meas tran vline find v(xdut.$name) at=$&tref > /dev/null
+    if vline > vh
+      let toff = -1
+      meas tran toff when v(xdut.$name)=$&voff fall=1 td=$&tref > /dev/null
+      if toff < tref | toff > tnext
+        echo "clk_phases: $name is not off before the next phase in clock $&k"
+        quit 1
+      end
+      if line < 6
+        let lastoff1 = toff * (toff gt lastoff1) + lastoff1 * (toff le lastoff1)
+      else
+        let lastoff2 = toff * (toff gt lastoff2) + lastoff2 * (toff le lastoff2)
+      end
+      if line ne 0 & line ne 6
+        let tline = -1
+        meas tran tline when v(xdut.$name)=$&vh fall=1 td=$&tref > /dev/null
+        let delay = tline - tref
+        let dmin = delay * (delay lt dmin) + dmin * (delay ge dmin)
+        let dmax = delay * (delay gt dmax) + dmax * (delay le dmax)
+        let slot = line - 1 - (line gt 6)
+        let counts[slot] = counts[slot] + 1
+        let lowest[slot] = delay * (delay lt lowest[slot]) + lowest[slot] * (delay ge lowest[slot])
+        let highest[slot] = delay * (delay gt highest[slot]) + highest[slot] * (delay le highest[slot])
+      end
+    end
+    let line = line + 1
+  end
+
+  * first 0.3 V rise of the phase 2 lines in this clock and of the phase 1 lines in the next
+  let line = 0
+  foreach name p1 p1d sin th tl ts p2 p2d dp dn
+    if line < 6
+      let tfrom = tp2f
+      let tcheck = tlate
+    else
+      let tfrom = tp1f
+      let tcheck = tp2f - 10e-9
+    end
+    meas tran vline find v(xdut.$name) at=$&tcheck > /dev/null
+    if vline > vh
+      let ton = -1
+      meas tran ton when v(xdut.$name)=$&voff rise=1 td=$&tfrom > /dev/null
+      if ton < tfrom
+        echo "clk_phases: no rise of $name in clock $&k"
+        quit 1
+      end
+      if line < 6
+        let firston1 = ton * (ton lt firston1) + firston1 * (ton ge firston1)
+      else
+        let firston2 = ton * (ton lt firston2) + firston2 * (ton ge firston2)
+      end
+    end
+    let line = line + 1
+  end
+  if lastoff1 < 0 | lastoff2 < 0 | firston1 > tstop | firston2 > tstop
+    echo "clk_phases: a phase with no line in clock $&k"
+    quit 1
+  end
+  let gap = firston2 - lastoff1
+  let gmin = gap * (gap lt gmin) + gmin * (gap ge gmin)
+  let gap = firston1 - lastoff2
+  let gmin = gap * (gap lt gmin) + gmin * (gap ge gmin)
+  let k = k + 1
 end
+
+* every bottom-plate line must have been timed at least once
+let slot = 0
+foreach name p1d sin th tl ts p2d dp dn
+  let n = counts[slot]
+  if n < 1
+    echo "clk_phases: $name never timed"
+    quit 1
+  end
+  let lo = lowest[slot]*1e9
+  let hi = highest[slot]*1e9
+  echo "{$name}_edges = $&n"
+  echo "{$name}_delay_min_ns = $&lo"
+  echo "{$name}_delay_max_ns = $&hi"
+  let slot = slot + 1
+end
+
+let delay_min_ns = dmin*1e9
+let delay_max_ns = dmax*1e9
+let gap_ns = gmin*1e9
 echo "bottom_plate_delay_min_ns = $&delay_min_ns"
 echo "bottom_plate_delay_max_ns = $&delay_max_ns"
+echo "nonoverlap_min_ns = $&gap_ns"
 .endc
 .end

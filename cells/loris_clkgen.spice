@@ -8,69 +8,61 @@ xclk_t clk_t clk_b VDD VSS sg13g2_inv_1 $ one gate load
 
 * Each phase starts only once the other phase's delayed line and its selects are low at the pins,
 * so the non-overlap holds whatever the loads on those lines are.
-xp1_set p1_set clk_b P2D busy2 VDD VSS sg13g2_nor3_1 $ drives one buffer
-xp1_int p1_int p1_set VDD VSS sg13g2_buf_1 $ delay line, drivers and CLKC buffer
-xp1_drv P1 p1_int VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
-xp1b_drv P1B p1_int VDD VSS sg13g2_inv_1 $ same load and edges as P1
-* The comparator starts a delay cell after P1, so its regeneration never shares a time step with the
-* phase-1 switching; the whole-loop transient stopped when the two coincided (design notes).
-xclkc_dly clkc_dly p1_int VDD VSS sg13g2_dlygate4sd3_1 $ about half a nanosecond
-xclkc_drv CLKC clkc_dly VDD VSS sg13g2_buf_1 $ comparator clock inverter and short wire
+xp1_set p1_set clk_b P2D busy2 VDD VSS sg13g2_nor3_1 $ ramp resistor and one gate input
 
-xp2_set p2_set clk_t P1D busy1 VDD VSS sg13g2_nor3_1 $ drives one buffer
-xp2_int p2_int p2_set VDD VSS sg13g2_buf_1 $ delay line and driver
-xp2_drv P2 p2_int VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
+* phase 1 and its bottom-plate lines, cut from one RC ramp at two levels
+* The top-plate line falls where the falling ramp passes the high trip point of an and4 with its
+* inputs tied, the bottom-plate lines where it passes the low trip point of a tied nor4. Both
+* trips see the same slow ramp, so their slow-input delays largely cancel. At ss the trip points
+* close up and at ff they spread, which offsets the +-20% of the RC over the corners.
+xr1 p1_set ramp1 VSS rppd w=0.5u l=48u b=0 $ 25 kOhm
+xc1 ramp1 VSS cap_cmim w=11.5u l=11.5u $ 0.2 pF: tau 5 ns, 3.7 to 4.3 ns between the trips
+xh1 high1 ramp1 ramp1 ramp1 ramp1 VDD VSS sg13g2_and4_1 $ high trip, one gate load
+* P1 rises a delay cell after p1_set, which keeps a gap after the phase-2 lines at the switch
+* threshold, and still ahead of the bottom-plate lines. It falls with high1, well after p1_start.
+xp1_start p1_start p1_set VDD VSS sg13g2_dlygate4sd3_1 $ about half a nanosecond
+xp1_n p1_n p1_start high1 VDD VSS sg13g2_nor2_1 $ P1 and P1B drivers
+xp1_drv P1 p1_n VDD VSS sg13g2_inv_2 $ top-plate switch gates and wiring
+xp1b_drv P1B p1_n VDD VSS sg13g2_buf_1 $ PMOS well switches of both OTAs
+xl1 d1n ramp1 ramp1 ramp1 ramp1 VDD VSS sg13g2_nor4_1 $ low trip; P1D driver, four select gates, comparator clock
+xp1d_drv P1D d1n VDD VSS sg13g2_inv_2 $ integrator 2 bottom-plate gates and wiring
 
-* phase 1 bottom-plate delay
-* Two RC stages, each an inverter into rppd and cap_cmim and an inverter after it, delay P1D by about
-* 3.7 ns at tt and 2.9 to 5.0 ns over the corners (clk_phases). The earlier ten-gate chain of delay cells made some eighty edges a phase, which the whole-loop
-* transient had to resolve one after another; two RC stages make eight.
-xd1a d1a p1_int VDD VSS sg13g2_inv_1 $ drives the first RC
-xr1a d1a d1r VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
-xc1a d1r VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF
-xd1b d1b d1r VDD VSS sg13g2_inv_1 $ restores the edge; early tap, half the delay
-xd1c d1c d1b VDD VSS sg13g2_inv_1 $ drives the second RC
-xr1c d1c d1s VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
-xc1c d1s VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF
-xd1d d1d d1s VDD VSS sg13g2_inv_1 $ restores the edge, the full delay
-xp1d_drv P1D d1d VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
+* The comparator starts a delay cell after the phase-1 bottom-plate lines, so its regeneration never
+* shares a time step with the phase-1 switching; the whole-loop transient stopped when the two
+* coincided (design notes).
+xclkc_dly clkc_dly d1n VDD VSS sg13g2_dlygate4sd3_1 $ about half a nanosecond
+xclkc_drv CLKC clkc_dly VDD VSS sg13g2_inv_1 $ comparator clock inverter and short wire
 
-* The select window opens at the early tap, half the delay before P1D, and closes one gate after P1D falls,
-* so every select covers its P1D pulse.
-xw1 win1 d1b P1D VDD VSS sg13g2_or2_1 $ four select gates
-
-* phase 2 bottom-plate delay, the same two RC stages
-xd2a d2a p2_int VDD VSS sg13g2_inv_1 $ drives the first RC
-xr2a d2a d2r VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
-xc2a d2r VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF
-xd2b d2b d2r VDD VSS sg13g2_inv_1 $ restores the edge; early tap, half the delay
-xd2c d2c d2b VDD VSS sg13g2_inv_1 $ drives the second RC
-xr2c d2c d2s VSS rppd w=0.5u l=37u b=0 $ 19 kOhm: tau 1.9 ns with 0.1 pF
-xc2c d2s VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF
-xd2d d2d d2s VDD VSS sg13g2_inv_1 $ restores the edge, the full delay
-xp2d_drv P2D d2d VDD VSS sg13g2_buf_1 $ 50 to 150 fF of switch gates in 1 to 2 ns
-xw2 win2 d2b P2D VDD VSS sg13g2_or2_1 $ two select gates
+* phase 2, the same
+xp2_set p2_set clk_t P1D busy1 VDD VSS sg13g2_nor3_1 $ ramp resistor and one gate input
+xr2 p2_set ramp2 VSS rppd w=0.5u l=48u b=0 $ matches xr1
+xc2 ramp2 VSS cap_cmim w=11.5u l=11.5u $ matches xc1
+xh2 high2 ramp2 ramp2 ramp2 ramp2 VDD VSS sg13g2_and4_1 $ high trip
+xp2_start p2_start p2_set VDD VSS sg13g2_dlygate4sd3_1 $ as xp1_start
+xp2_n p2_n p2_start high2 VDD VSS sg13g2_nor2_1 $ P2 driver
+xp2_drv P2 p2_n VDD VSS sg13g2_inv_2 $ top-plate switch gates and wiring
+xl2 d2n ramp2 ramp2 ramp2 ramp2 VDD VSS sg13g2_nor4_1 $ low trip; P2D driver and two select gates
+xp2d_drv P2D d2n VDD VSS sg13g2_inv_2 $ integrator 2 bottom-plate gates and wiring
 
 * DAC selects from the comparator latch
-* Q and QB change only at the start of phase 1, while win2 is low, so the selects never glitch.
-xdp DP win2 Q VDD VSS sg13g2_and2_1 $ about 100 fF of DAC switch gates, 1 to 2 ns edges
-xdn DN win2 QB VDD VSS sg13g2_and2_1 $ about 100 fF of DAC switch gates, 1 to 2 ns edges
+* Q and QB change only at the start of phase 1, while d2n is high, so the selects never glitch.
+xdp DP d2n QB VDD VSS sg13g2_nor2_2 $ DAC switch gates of both integrators and wiring
+xdn DN d2n Q VDD VSS sg13g2_nor2_2 $ matches xdp
 xbusy2 busy2 DP DN VDD VSS sg13g2_or2_1 $ one gate load
 
-* test decode
-xtest_b test_b TEST VDD VSS sg13g2_inv_1 $ static, one gate load
-xsel1_b sel1_b SEL1 VDD VSS sg13g2_inv_1 $ static
-xsel0_b sel0_b SEL0 VDD VSS sg13g2_inv_1 $ static
-xen_th en_th TEST sel1_b SEL0 VDD VSS sg13g2_and3_1 $ static
-xen_tl en_tl TEST SEL1 sel0_b VDD VSS sg13g2_and3_1 $ static
-xsel_eq sel_eq SEL1 SEL0 VDD VSS sg13g2_xnor2_1 $ static
-xen_ts en_ts TEST sel_eq VDD VSS sg13g2_and2_1 $ static
+* test decode, static
+xsel1_b sel1_b SEL1 VDD VSS sg13g2_inv_1
+xsel0_b sel0_b SEL0 VDD VSS sg13g2_inv_1
+xoff_th off_th TEST sel1_b SEL0 VDD VSS sg13g2_nand3_1
+xoff_tl off_tl TEST SEL1 sel0_b VDD VSS sg13g2_nand3_1
+xsel_eq sel_eq SEL1 SEL0 VDD VSS sg13g2_xnor2_1
+xoff_ts off_ts TEST sel_eq VDD VSS sg13g2_nand2_1
 
 * input and test selects
-xsin SIN win1 test_b VDD VSS sg13g2_and2_1 $ input switch gates of both Cs1 plates, 1 to 2 ns edges
-xth TH win1 en_th VDD VSS sg13g2_and2_1 $ tap switch gates of both Cs1 plates, 1 to 2 ns edges
-xtl TL win1 en_tl VDD VSS sg13g2_and2_1 $ tap switch gates of both Cs1 plates, 1 to 2 ns edges
-xts TS win1 en_ts VDD VSS sg13g2_and2_1 $ tap switch gates of both Cs1 plates, 1 to 2 ns edges
+xsin SIN d1n TEST VDD VSS sg13g2_nor2_2 $ input switch gates of both Cs1 plates and wiring
+xth TH d1n off_th VDD VSS sg13g2_nor2_1 $ one tap switch per plate
+xtl TL d1n off_tl VDD VSS sg13g2_nor2_1 $ one tap switch per plate
+xts TS d1n off_ts VDD VSS sg13g2_nor2_1 $ one tap switch per plate
 xbusy1 busy1 SIN TH TL TS VDD VSS sg13g2_or4_1 $ one gate load
 
 * reset and precharge
