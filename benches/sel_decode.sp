@@ -92,7 +92,7 @@ cw_tapm tapm vss 15f
 cw_tapl tapl vss 15f
 
 .control
-save p1d xsc.b1p xsc.b1n
+save p1 xsc.b1p xsc.b1n
 tran 1n $&tstop 0 1n
 
 * expected taps, from the references
@@ -110,16 +110,18 @@ let expect_n[2] = taph
 let expect_p[3] = tapm
 let expect_n[3] = tapm
 
-* each code is sampled at the end of P1D in the second of its clocks
-let vhalf = vdd/2
+* Each code is read in the second of its clocks where P1 falls through 90% of the supply. The top
+* plate opens just after, and that freezes the charge on Cs1. The bottom-plate lines fall about
+* 4 ns later and kick the floating plates, which no longer matters.
+let vtop = 0.9*vdd
 let errors = 0
 let k = 0
 while k < 4
   let twin = tstart + (5 + 2*k)*tclk
   let tsample = -1
-  meas tran tsample when v(p1d)=$&vhalf fall=1 td=$&twin > /dev/null
+  meas tran tsample when v(p1)=$&vtop fall=1 td=$&twin > /dev/null
   if tsample lt twin
-    echo "sel_decode: no P1D edge after $&twin"
+    echo "sel_decode: no P1 edge after $&twin"
     quit 1
   end
   meas tran vp find v(xsc.b1p) at=$&tsample > /dev/null
