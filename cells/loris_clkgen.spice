@@ -16,7 +16,7 @@ xp1_set p1_set clk_b P2D busy2 VDD VSS sg13g2_nor3_1 $ ramp resistor and one gat
 * trips see the same slow ramp, so their slow-input delays largely cancel. At ss the trip points
 * close up and at ff they spread, which offsets the +-20% of the RC over the corners.
 xr1 p1_set ramp1 VSS rppd w=0.5u l=48u b=0 $ 25 kOhm
-xc1 ramp1 VSS cap_cmim w=11.5u l=11.5u $ 0.2 pF: tau 5 ns, 3.7 to 4.3 ns between the trips
+xc1 ramp1 VSS cap_cmim w=11.5u l=11.5u $ 0.2 pF: tau 5 ns, 3.5 to 4.4 ns between the trips (clk_phases)
 xh1 high1 ramp1 ramp1 ramp1 ramp1 VDD VSS sg13g2_and4_1 $ high trip, one gate load
 * P1 rises a delay cell after p1_set, which keeps a gap after the phase-2 lines at the switch
 * threshold, and still ahead of the bottom-plate lines. It falls with high1, well after p1_start.
