@@ -98,9 +98,7 @@ let t0 = tstart + tclk
 let both = (v(dp) gt vh) and (v(dn) gt vh) and (time gt t0)
 let overlap = vecmax(both)
 
-* P2D and the selects switch together from one node, so their edges may be a few tens of
-* picoseconds apart. The active select must be above half supply wherever P2D is fully on.
-let inp2d = (v(p2d) gt 0.9*vlogic) and (time gt t0)
+let inp2d = (v(p2d) gt vh) and (time gt t0)
 let active = (v(q) gt vh)*v(dp) + (v(q) le vh)*v(dn)
 let dropped = inp2d and (active le vh)
 let p2dpoints = mean(inp2d)*length(inp2d)

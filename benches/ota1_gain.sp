@@ -22,10 +22,11 @@ rrst rsts rst 100
 vrstb rstbs 0 pwl(0 0 8u 0 8.001u {vdd})
 rrstb rstbs rstb 100
 
-* differential input through 1 kohm: 0 for 32 clocks after the reset, then 52 mV for 32 clocks (output to about +0.33 V),
-* then -52 mV for 64 clocks (output to about -0.33 V), 10.4 mV of output a clock
-vinp inps 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm+0.026} 66.875u {vcm+0.026} 66.876u {vcm-0.026})
-vinn inns 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm-0.026} 66.875u {vcm-0.026} 66.876u {vcm+0.026})
+* differential input through 1 kohm: 0 for 32 clocks after the reset, then 104 mV for 22 clocks
+* (output to about +0.46 V), then -52 mV for 100 clocks (output to about -0.58 V), 10.4 mV of
+* output a clock. The wide ends leave room for the ramp's drift from a mismatched OTA's offset.
+vinp inps 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm+0.052} 57.109375u {vcm+0.052} 57.110375u {vcm-0.026})
+vinn inns 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm-0.052} 57.109375u {vcm-0.052} 57.110375u {vcm+0.026})
 rinp inps inp 1k
 rinn inns inn 1k
 
@@ -73,7 +74,7 @@ save @n.xdut.xml1p.nsg13_lv_pmos[vds] @n.xdut.xml1p.nsg13_lv_pmos[vdss]
 save @n.xdut.xml1n.nsg13_lv_pmos[vds] @n.xdut.xml1n.nsg13_lv_pmos[vdss]
 save @n.xdut.xml2p.nsg13_lv_pmos[vds] @n.xdut.xml2p.nsg13_lv_pmos[vdss]
 save @n.xdut.xml2n.nsg13_lv_pmos[vds] @n.xdut.xml2n.nsg13_lv_pmos[vdss]
-tran 2n 136u
+tran 2n 157u
 linearize
 
 let vod = v(outp) - v(outn)

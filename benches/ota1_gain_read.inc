@@ -1,13 +1,13 @@
 * ota1_gain's readings: the differential output vod and input vid at the end of phase 2 of each
 * clock of the falling ramp, the ends of +-0.3 V, and the gain over ten-clock windows between them
 
-* readings at the end of phase 2 of each clock of the falling ramp, from about +0.33 V to -0.33 V
-let n = 64
+* readings at the end of phase 2 of each clock of the falling ramp, from about +0.46 V to -0.58 V
+let n = 100
 let vo = vector(n)
 let vi = vector(n)
 let k = 0
 while k < n
-  let i = floor((10n + (69 + k) * tclk - 5n) / 2n + 0.5)
+  let i = floor((10n + (59 + k) * tclk - 5n) / 2n + 0.5)
   let vo[k] = vod[i]
   let vi[k] = vid[i]
   let k = k + 1
@@ -41,10 +41,10 @@ if vo[kneg] > -0.3
 end
 let xpos = (vo[kpos] - 0.3) / (vo[kpos] - vo[kpos + 1])
 let xneg = (vo[kneg] + 0.3) / (vo[kneg] - vo[kneg - 1])
-let ifirst = floor((10n + (69 + kpos) * tclk - 5n) / 2n + 0.5)
-let ifirst2 = floor((10n + (70 + kpos) * tclk - 5n) / 2n + 0.5)
-let ilast = floor((10n + (69 + kneg) * tclk - 5n) / 2n + 0.5)
-let ilast2 = floor((10n + (68 + kneg) * tclk - 5n) / 2n + 0.5)
+let ifirst = floor((10n + (59 + kpos) * tclk - 5n) / 2n + 0.5)
+let ifirst2 = floor((10n + (60 + kpos) * tclk - 5n) / 2n + 0.5)
+let ilast = floor((10n + (59 + kneg) * tclk - 5n) / 2n + 0.5)
+let ilast2 = floor((10n + (58 + kneg) * tclk - 5n) / 2n + 0.5)
 
 * gain over windows of ten clocks between the two ends; the least is the row
 let w = 10

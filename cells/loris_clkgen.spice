@@ -46,8 +46,10 @@ xp2d_drv P2D d2n VDD VSS sg13g2_inv_2 $ integrator 2 bottom-plate gates and wiri
 
 * DAC selects from the comparator latch
 * Q and QB change only at the start of phase 1, while d2n is high, so the selects never glitch.
-xdp DP d2n QB VDD VSS sg13g2_nor2_2 $ DAC switch gates of both integrators and wiring
-xdn DN d2n Q VDD VSS sg13g2_nor2_2 $ matches xdp
+* A select opens only once a buffered copy of d2n has risen too, so it stays on until P2D is off.
+xd2n_late d2n_late d2n VDD VSS sg13g2_buf_1 $ one gate delay
+xdp DP d2n d2n_late QB VDD VSS sg13g2_a21oi_2 $ DAC switch gates of both integrators and wiring
+xdn DN d2n d2n_late Q VDD VSS sg13g2_a21oi_2 $ matches xdp
 xbusy2 busy2 DP DN VDD VSS sg13g2_or2_1 $ one gate load
 
 * test decode, static

@@ -2,7 +2,7 @@
 .subckt loris_int1_sc VDD VSS INP INN VCM VREFP VREFN TAPH TAPM TAPL S1P S1N Y1P Y1N
 + P1 P1D P2 P2D DP DN SIN TH TL TS RST
 
-* The selects SIN, TH, TL, TS, DP and DN arrive as windows around P1D and P2D from loris_clkgen,
+* The selects SIN, TH, TL, TS, DP and DN switch together with P1D and P2D in loris_clkgen,
 * so they time the bottom plates directly and P1D and P2D are not used here.
 
 * local complements for the PMOS halves

@@ -12,8 +12,8 @@ vp1 p1 0 pulse(0 {vdd} 10n 1n 1n 468n 976.5625n)
 vp2 p2 0 pulse(0 {vdd} 498n 1n 1n 468n 976.5625n)
 vrst rst 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)
 
-vinp inps 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm+0.026} 66.875u {vcm+0.026} 66.876u {vcm-0.026})
-vinn inns 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm-0.026} 66.875u {vcm-0.026} 66.876u {vcm+0.026})
+vinp inps 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm+0.052} 57.109375u {vcm+0.052} 57.110375u {vcm-0.026})
+vinn inns 0 pwl(0 {vcm} 35.625u {vcm} 35.626u {vcm-0.052} 57.109375u {vcm-0.052} 57.110375u {vcm+0.026})
 rinp inps inp 1k
 rinn inns inn 1k
 
@@ -45,7 +45,7 @@ ron outn 0 1g
 set num_threads=1
 let tclk = 976.5625n
 save outp outn sp sn
-tran 2n 136u
+tran 2n 157u
 linearize
 let vod = v(outp) - v(outn)
 let vid = v(sn) - v(sp)
