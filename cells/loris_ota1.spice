@@ -33,9 +33,9 @@ XML1N O1N PB1 VDD WELL1 sg13_lv_pmos w=150u l=12u ng=16 as=51e-12 ad=51e-12 ps=3
 * Thick-oxide M2 lifts the first-stage level to 0.52 to 0.69 V, which leaves room for the sink and
 * the cascode at 85 C. It runs near weak inversion so it stays saturated at 0.2 V out.
 XM2P OUTP O1P VSS VSS sg13_hv_nmos w=192u l=1u ng=16 as=65.28e-12 ad=65.28e-12 ps=394.9e-6 pd=394.9e-6 $ 16 level fingers, 20 uA, Vdsat 0.13 V at 85 C
-XML2P OUTP PD2 VDD WELL2 sg13_lv_pmos w=25.9u l=1.5u ng=8 as=8.806e-12 ad=8.806e-12 ps=52.48e-6 pd=52.48e-6 $ sixteen stage-2 diodes, gm/Id near 10, short for a fast mirror
+XML2P OUTP PD2 VDD WELL2 sg13_lv_pmos w=25.9u l=1.5u ng=8 as=8.806e-12 ad=8.806e-12 ps=52.48e-6 pd=52.48e-6 $ four stage-2 diodes, gm/Id near 10, short for a fast mirror
 XM2N OUTN O1N VSS VSS sg13_hv_nmos w=192u l=1u ng=16 as=65.28e-12 ad=65.28e-12 ps=394.9e-6 pd=394.9e-6 $ 16 level fingers
-XML2N OUTN PD2 VDD WELL2 sg13_lv_pmos w=25.9u l=1.5u ng=8 as=8.806e-12 ad=8.806e-12 ps=52.48e-6 pd=52.48e-6 $ sixteen stage-2 diodes
+XML2N OUTN PD2 VDD WELL2 sg13_lv_pmos w=25.9u l=1.5u ng=8 as=8.806e-12 ad=8.806e-12 ps=52.48e-6 pd=52.48e-6 $ four stage-2 diodes
 
 * compensation
 * Each Miller capacitor returns to the low-impedance fold node, so the feedforward path through it
@@ -44,12 +44,12 @@ XCCP OUTP FP cap_cmim w=25.8u l=25.8u $ 1.0 pF, about 60 degrees in both phases 
 XCCN OUTN FN cap_cmim w=25.8u l=25.8u $ 1.0 pF
 
 * second-stage feedforward
-XMT2P T2P O1P VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ one M2 finger
-XMT2CP PD2 VC2 T2P VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ holds the twin drain at the output level
-XMT2N T2N O1N VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.08e-12 ad=4.08e-12 ps=24.68e-6 pd=24.68e-6 $ one M2 finger
-XMT2CN PD2 VC2 T2N VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 $ holds the twin drain at the output level
-XMD2P PD2 PD2 VDD WREF2 sg13_lv_pmos w=1.56u l=1.5u ng=1 as=0.53e-12 ad=0.53e-12 ps=3.8e-6 pd=3.8e-6 $ sixteenth of a stage-2 load, 4% wider for the mirror's Vds difference
-XMD2N PD2 PD2 VDD WREF2 sg13_lv_pmos w=1.56u l=1.5u ng=1 as=0.53e-12 ad=0.53e-12 ps=3.8e-6 pd=3.8e-6 $ sixteenth of a stage-2 load
+XMT2P T2P O1P VSS VSS sg13_hv_nmos w=48u l=1u ng=4 as=16.32e-12 ad=16.32e-12 ps=98.72e-6 pd=98.72e-6 $ four M2 fingers, enough area for 3 sigma of level
+XMT2CP PD2 VC2 T2P VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.72e-12 ad=2.72e-12 ps=18.72e-6 pd=18.72e-6 $ holds the twin drain at the output level
+XMT2N T2N O1N VSS VSS sg13_hv_nmos w=48u l=1u ng=4 as=16.32e-12 ad=16.32e-12 ps=98.72e-6 pd=98.72e-6 $ four M2 fingers
+XMT2CN PD2 VC2 T2N VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.72e-12 ad=2.72e-12 ps=18.72e-6 pd=18.72e-6 $ holds the twin drain at the output level
+XMD2P PD2 PD2 VDD WREF2 sg13_lv_pmos w=6.24u l=1.5u ng=4 as=2.122e-12 ad=2.122e-12 ps=15.2e-6 pd=15.2e-6 $ a quarter of a stage-2 load, 4% wider for the mirror's Vds difference
+XMD2N PD2 PD2 VDD WREF2 sg13_lv_pmos w=6.24u l=1.5u ng=4 as=2.122e-12 ad=2.122e-12 ps=15.2e-6 pd=15.2e-6 $ a quarter of a stage-2 load
 
 * replica bias, every branch an input replica with its gate on VCM
 XMR1 FIXED VCM VDD VDD sg13_lv_pmos w=3.25u l=9u ng=2 as=1.105e-12 ad=1.105e-12 ps=7.86e-6 pd=7.86e-6 $ a quarter of an input device, 4 uA, enough to charge the fixed-sink gates within the reset
