@@ -132,3 +132,98 @@ ff_hot rises to 0.49 against its 0.5 limit. The noise bench's sampled term also 
 than the plan's estimate: the summing nodes carry the second stage's wideband noise through Ci1,
 and Cs1 takes it away at the end of phase 2. The DR estimate stays under the 80 dB row
 (signoff/pending).
+
+Bottom-plate delay spread past its window
+-----------------------------------------
+
+The RC delay squared its ramp with an inverter one buffer before P1. clk_phases read 4.31 to 4.44 ns
+at tt, 5.83 to 6.04 ns at ss_cold and 3.41 to 3.50 ns at ff_hot, against 3 to 5 ns. rppd and
+cap_cmim move to their extremes together, so the RC alone spans +20% to -18%, and a gate that
+follows a slow ramp doubles its delay at ss_cold because its devices are barely on as the ramp
+crosses its trip point. Giving the top-plate path the same gates behind a small RC still read 6.3 ns
+at ss_cold. We now cut both lines from one ramp: P1 at the high trip of a tied and4, the bottom-plate
+lines at the low trip of a tied nor4. Both trips see the same slope, and their trip points close up
+at ss and spread at ff, which cancels most of the RC spread. clk_phases reads 3.57 to 4.61 ns over
+the three corners, timed at the select lines with the real comparator.
+
+A delay cell ahead of the gate that starts each top-plate phase keeps the non-overlap gap, taken
+at 0.3 V between the last line of one phase and the first line of the other, at 0.48 ns or more
+(0.21 ns without it at ff_hot).
+
+DAC selects that opened before P2D
+----------------------------------
+
+With P2D and the DAC selects cut from the same node, the selects' stronger gates let DN fall while
+P2D was still at 0.72 V at tt, and select_hold failed. A select now opens only once a buffered copy
+of that node has risen too (an a21oi in place of the nor2), so it stays on until P2D is off and
+still closes as early as before at the start of phase 2.
+
+sel_decode read the plates too late
+-----------------------------------
+
+The bench read the Cs1 bottom plates at P1D's fall. With the selects falling together with P1D, it
+caught their kick on plates that were already floating, about 35 mV low on every code. The sampled
+value is the plate voltage when the top plate opens, so the bench now reads it as P1 passes 90% of
+the supply.
+
+Checkpointed loop runs away from 27 C
+-------------------------------------
+
+We tried to carry whole-loop runs past the simulator stop by saving a snapshot every 5 us and
+resuming a fresh ngspice from the last one after a stop. At tt the retried segment repeats the run
+it replaces: from 30 us the first point differs by less than 1e-11 V, and up to 60 us Y1 stays within
+4 uV and Y2 within 54 uV at the end of every phase, with the same bits. At ss_cold it does not. From
+25 us the integrator 1 well jumped 45 mV and Y1 2.6 mV, and the wells settled near the values that
+the same corner gives at 27 C. The same test at ss and 27 C was continuous to 2e-9 V. So ngspice-45
+resumes the kit's devices at 27 C although it reports -40 C, and neither .option temp nor the option
+command changed that. No row uses a checkpointed run.
+
+Counts move by one between valid runs
+-------------------------------------
+
+The loop is sensitive to its time steps. Stopping every 5 us and resuming in the same process only
+adds breakpoints, yet it gave a different bit from 49.8 us on. Two uninterrupted tt runs of the same
+circuit, one from signoff and one from our own script, counted 98 and 97. We compare a count with
+the row limits and never bit for bit with another run.
+
+Where the loop transient spends its time
+----------------------------------------
+
+A tt loop_test run takes about 240 accepted and 94 rejected time points and 1,880 Newton iterations
+a clock, and device evaluation is 91% of its time. Every rejected step falls within 12 ns after a
+CLK edge. The busiest windows are 4 to 8 ns after the rising edge (P2D and the DAC selects fall, P1
+rises, the comparator regenerates) and 2 to 10 ns after the falling edge (P1D falls, the Cs1 selects
+close, P2 rises).
+
+The stop in 15 seconds
+----------------------
+
+tests/cases/loop_stop.sp is loop_test at tt with mismatch sample 2, cut at 2.6 us. ngspice-45 stops
+at 2.00067 us, 0.7 ns into the first rising CLK edge, while the clock inverters and the BS flop's
+clock buffers switch, and after the stop every device reads NaN. `make loop-stop` passes only on a
+simulator that reaches 2.6 us. The same deck with one extra stop at 1.9 us runs through, so a single
+short case says little about a remedy.
+
+Wide-metal check that saw nothing
+---------------------------------
+
+Our first wide-metal spacing check passed every drawn case, the failing ones too. KLayout's
+separation check shields by default, and the wide part of a line lies inside the metal it was taken
+from, so that metal hid every neighbour. We now run the check unshielded. Anything it then sees
+through a third line also breaks the plain minimum space, which the kit's deck already holds.
+
+Summing node coupled to the other output
+----------------------------------------
+
+In the first drawn network the S1N bus ran beside the Y1P bus on Metal3, and extraction gave 10.4 fF
+from S1N to Y1P with nothing matching on the P side. We reordered the buses so each summing and
+output bus has only quiet neighbours (VREFN, VCM, VREFP, VSS), and ran S1P as far as S1N. The cross
+terms fell to about 1 fF, both summing nodes carry about 91 fF, and the a1 error fell from 0.25 to
+0.29% to 0.15 to 0.20%.
+
+ngspice control language
+------------------------
+
+In a `let`, `<` and `>` act as file redirection, so we write `lt` and `gt`. A `$name` inside a
+device-parameter name such as `@n.xdut.$d.nsg13_lv_nmos[vds]` is not expanded in `save` or `let`,
+so those lines are written out in full.

@@ -10,7 +10,16 @@ from ±half scale of the reference without an analog source.
 Every block is a transistor-level SPICE subcircuit on the kit's devices. Integrator 1 uses a
 tailless two-stage OTA whose stage common modes are set by bulk-driven PMOS loads, each in its own
 n-well, moved by passive switched-capacitor detectors, with feedforward twins of the input pair
-cancelling the first-order common-mode current.
+cancelling the first-order common-mode current. Its second stage is a thick-oxide NMOS, which
+lifts the first-stage level far enough for the fold sinks and cascodes at 85 C, and its Miller
+capacitors return to the fold nodes, so no nulling resistor is needed. Every bias branch of the OTA
+is a replica of an input device, so all its currents follow one law over the corners.
+
+Integrator 1's switched-capacitor network (loris_int1_sc) is drawn by a Magic script from the
+kit's devices: Cs1 and Ci1 as 0.5 pF unit arrays in common centroid with a dummy ring, the
+switches and the pins. The OTA is not drawn yet.
+
+![Integrator 1 network as drawn](doc/loris_int1_sc.png)
 
 ## Block diagram
 
@@ -117,10 +126,20 @@ The project needs `signoff` (the sign-off command on this machine), ngspice 45 a
 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Until every
 part is built the run ends in SIGNOFF OPEN, which lists the open items.
 
+The drawn network needs Magic, and our own rule script needs KLayout's Python module
+(`$PYTHON_EXE`).
+
 ```
-make loop    # whole-loop transient at tt, test mode at +half scale: prints the ones count and density
-make test    # signoff run on every configuration in signoff/, then the open items
+make loop        # whole-loop transient at tt, test mode at +half scale: count, density and power
+make test        # the checks below, then signoff run on every configuration and the open items
+make gain-check  # ota1_gain's readings on an amplifier of known gain (60 dB)
+make layout      # loris_int1_sc into build/layout by Magic
+make layout-rules layout-rules-test  # LU.b and wide-metal spacing on the drawn cell, and on small cases
+make loop-stop   # the whole-loop simulator stop in 15 s; passes only on a simulator that runs it through
 ```
+
+`make loop` exits 0 when the transient runs through, whatever the model rows say. `make loop-stop`
+is not part of CI: ngspice-45 stops on it by design of the case (design notes).
 
 ## Run times
 
@@ -150,5 +169,7 @@ The whole CI run took 1352 s (22.5 minutes), including the planted-fault run.
 | cells/ | one SPICE subcircuit per block; loris_int1, loris_int2 and loris_top are plain parents |
 | benches/ | ngspice decks, one per bench of signoff/loris.toml |
 | signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the Magic script that draws loris_int1_sc, our rule script, the PNG writer |
+| tests/cases/ | decks and generators the project wrote for its checks |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout picture |
