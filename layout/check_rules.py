@@ -65,11 +65,13 @@ def tie_reach(layout, cell):
     print(f"LU.b: {nplus.count()} N+ areas outside a well, {ties.count()} contacted substrate ties")
     problems = []
     for polygon in far.each():
-        box = polygon.bbox()
         problems.append(f"LU.b: N+ beyond {TIE_REACH_UM:g} um of a substrate tie, "
-                        f"{polygon.area() * dbu * dbu:.3f} um2 in "
-                        f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})")
+                        f"{polygon.area() * dbu * dbu:.3f} um2 in {where(polygon.bbox(), dbu)}")
     return problems
+
+
+def where(box, dbu):
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})"
 
 
 def wide_spacing(layout, cell):
@@ -89,10 +91,9 @@ def wide_spacing(layout, cell):
         print(f"{name}: {wide.count()} parts wider than {width:g} um, "
               f"{pairs.count()} closer than {space:g} um over a run above {run:g} um")
         for pair in pairs.each():
-            box = pair.bbox()
             problems.append(f"{name}: {pair.distance() * dbu:.3f} um from a line wider than {width:g} um "
-                            f"over {max(pair.first.length(), pair.second.length()) * dbu:.3f} um, least {space:g} um, in "
-                            f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})")
+                            f"over {max(pair.first.length(), pair.second.length()) * dbu:.3f} um, least {space:g} um, "
+                            f"in {where(pair.bbox(), dbu)}")
     return problems
 
 
