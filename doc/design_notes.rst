@@ -227,3 +227,34 @@ ngspice control language
 In a `let`, `<` and `>` act as file redirection, so we write `lt` and `gt`. A `$name` inside a
 device-parameter name such as `@n.xdut.$d.nsg13_lv_nmos[vds]` is not expanded in `save` or `let`,
 so those lines are written out in full.
+
+Loop runs that ran through now stop
+-----------------------------------
+
+In the sign-off run of 2026-12-26 00:10 UTC (run C) loop_test stopped at every corner (6.4 us at tt, 21.5 us
+at ff_hot, 17.2 us at ss_cold) and in three of its four mismatch samples, where the first landing
+ran through at tt and ff_hot. Every stop has the signature of the simulator defect above: "timestep
+too small" with a step of 6.25e-20 s, the solve poisoned, and no retry leaving it. The clock
+generator alone, with the first-landing OTA, already stopped at 92.3 us at tt and 5.9 us at ff_hot
+in development runs, and putting the old clock generator back still stopped at 29.3 us, so the
+stop follows the circuit's time steps rather than one block. loop_normal and sample 4 ran through.
+The rows stand in signoff/pending as tool rows with the block rows standing in.
+
+Counts five low
+---------------
+
+loop_normal counts 35 against the ideal 40, and the one test-mode sample that ran through counts 91
+against 96. Both are short by about five counts, an error of about -30 mV at the input. This
+landing changed OTA1, the clock generator (selects cut from the phase ramp) and the network
+(drawn and extracted) together, and the cause has not been found. The candidates to split first
+are the bottom-plate timing against the extracted network, and the OTA1 offset and its
+common-mode behaviour under the full Cs1 charge of each phase 2.
+
+Latch fault now drops the select
+--------------------------------
+
+The planted NAND latch drives Q and QB high together in phase 2. The first select gates let both
+DAC selects on, which select_overlap caught. Each select is now an a21oi gated off by its latch
+output, so the same fault leaves both selects off, select_overlap stays at 0, and select_hold
+catches it instead: with the fault in, the comparator bench prints select_hold 0 and six wrong
+decisions (the fault run of run C, 2026-12-26 00:10 UTC).

@@ -209,8 +209,12 @@ before any of them was built. The last column names what covers each finding in 
      - Benches that did not show the circuit as built (transient fallback, a hold the circuit
        lacks, ideal supply capacitors, wire capacitors counted twice, OTA2 biased by another diode).
      - serious
-     - Each bench fixed where it stood; see the design notes.
-     - the benches named, at every corner.
+     - The supply capacitors are gone, wire capacitors sit once in the parents, OTA2 is biased by
+       its own diode, the phase-1 CM fixture holds the summing nodes through 1 Tohm only, and
+       ota1_gain reaches +-0.3 V with its readings checked on an amplifier of known gain. Eight
+       benches still reach their operating point only through the transient fallback
+       (signoff/pending).
+     - the benches named, at every corner; make gain-check.
    * - 21
      - int1_settle was called met before the extracted run, and the dr row hid its predicted miss.
      - minor

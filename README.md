@@ -53,69 +53,68 @@ The controller pins (LONG, SDO, SDO_VALID) come with the controller, which is no
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of this project with an empty HOME,
-started on 2026-12-25 at 14:14 UTC (run B, ended SIGNOFF OPEN). An earlier `signoff run` on the
-same circuits at 13:43 UTC (run A) gave the same figures, except for int_startup, which then also ran the 1 ms start-ups and was ended before they finished. Every figure is from the schematic with
-estimated wire loads, since no block is drawn yet. A row is met only where the worst figure lies
-within the limit at every corner it is run at.
+The figures below come from `.ci/run` in a clean clone of this project with an empty HOME, started
+on 2026-12-26 at 00:10 UTC (run C, ended SIGNOFF OPEN for loris and SIGNOFF PASS for loris_int1).
+Integrator 1's network (loris_int1_sc) runs extracted wherever a bench uses it; every other block,
+OTA1 included, runs from its schematic with estimated wire loads. Rows that ask for the extracted
+integrator 1 are therefore met on the schematic only until loris_ota1 is drawn. A row is met only
+where the worst figure lies within the limit at every corner it is run at.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| sndr | ≥ 74 dB | none | | model, not built | pending |
-| dr | ≥ 80 dB | none | | model, not built | pending |
-| sndr_mismatch | ≥ 74 dB | none | | model, not built | pending |
-| dr_mismatch | ≥ 80 dB | none | | model, not built | pending |
-| sndr_stretch | ≥ 80 dB (stretch) | none | | model, not built | pending |
-| dr_stretch | ≥ 86 dB (stretch) | none | | model, not built | pending |
-| ota1_gain | ≥ 60 dB | 49.8 dB | ff_hot | schematic | unmet |
-| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 57.8 dB | tt, sample 9 | schematic | unmet |
-| int1_settle | ≤ 250 ns | 216.4 ns | ff_hot | schematic | met on the schematic |
+| sndr, dr and their mismatch and stretch rows | 74 / 80 dB | none | | model, not built | pending |
+| ota1_gain | ≥ 60 dB | 77.4 dB | ff_hot | schematic OTA | met on the schematic |
+| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 78.5 dB | tt, sample 3 | schematic OTA | met on the schematic |
+| int1_settle | ≤ 250 ns | 160.5 ns | ss_cold | extracted network, schematic OTA | met on the schematic |
 | ota1_stability | ≥ 55° | 59.7° | ff_hot | schematic | met |
 | ota2_stability | ≥ 55° | 58.8° | ss_cold | schematic | met |
-| bias_startup | ≤ 10 µs | 0 µs | all | schematic | met |
-| test_count | 93 to 99 | 98 (tt), 96 (ff_hot), none at ss_cold | ss_cold | schematic | unmet (simulator stop) |
-| test_count_mismatch | 93 to 99, 4 samples | none | tt | schematic | unmet (simulator stop) |
+| bias_startup | ≤ 10 µs | 0.52 µs | ss_cold, 1 µs ramp | schematic | met |
+| test_count | 93 to 99 | none | | extracted network | simulator stop at every corner (tool row) |
+| test_count_mismatch | 93 to 99, 4 samples | 91 (sample 4; samples 1 to 3 stop) | tt | extracted network | unmet, simulator stops |
 | model_agreement | ≤ 2 | none | | model, not built | pending |
-| normal_count | 37 to 43 | 40 | tt | schematic | met |
-| power | ≤ 270 µW | 221.9 µW | tt | schematic | met |
-| ctrl_bench | 0 failures | none | | controller, not built | pending |
-| ctrl_reset | 0 unknown outputs | none | | controller, not built | pending |
-| ctrl_setup | ≥ 0 ns | none | | controller, not built | pending |
-| ctrl_hold | ≥ 0 ns | none | | controller, not built | pending |
-| ctrl_route | 0 violations | none | | controller, not built | pending |
+| normal_count | 37 to 43 | 35 | tt | extracted network | unmet |
+| power | ≤ 270 µW | 228.7 µW | tt | extracted network | met |
+| ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | none | | controller, not built | pending |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| select_overlap | 0 | 0 | all | met |
-| select_hold | ≥ 1 | 1 | all | met |
-| decisions_wrong | 0 | 0 | all | met |
+| select_overlap, select_hold, decisions_wrong | 0, ≥ 1, 0 | 0, 1, 0 | all | met |
 | bs_valid | ≤ 10 ns | 0.57 ns | ss_cold | met |
-| bottom_plate_delay_min | ≥ 3 ns | 2.93 ns | ff_hot | unmet |
-| bottom_plate_delay_max | ≤ 5 ns | 5.03 ns | ss_cold | unmet |
-| ota1_stage1_level | ±20 mV | -22.6 mV | ff_hot | unmet |
-| ota1_stage2_level | ±20 mV | 3.4 mV | ss_cold | met |
-| ota1_well_forward | ≤ 0.3 V | 0.15 V | ff_hot | met |
-| ota1_cm_loop_p1 | ≤ 0.5 | 0.498 | ss_cold | met |
-| ota1_cm_loop_p2 | ≤ 0.5 | 0.357 | tt | met |
-| ota1_cm_kick | decays | decays | all | met |
-| ota1_noise_dr (stretch, estimate) | ≥ 80 dB | 79.6 dB | ff_hot | missed |
-| int_startup_level | ≤ 10 mV | none (17.9 mV in the finished cases) | ff_hot | unmet (simulator stop) |
-| int_startup_well | ≤ 0.3 V | none (0.28 V in the finished cases) | ss_cold | unmet (simulator stop) |
-| overload_recovery | 37 to 43 | none | tt | unmet (simulator stop) |
-| int1_settle_ss_hot | ≤ 250 ns | 229.5 ns | ss_cold, 85 C | met |
-| ota1_stability_ff_cold | ≥ 55° | 30.4° | ff_hot, -40 C | unmet |
-| ota2_stability_ff_cold | ≥ 55° | 69.5° | ff_hot, -40 C | met |
+| bottom_plate_delay_min, _max | 3 to 5 ns | 3.57, 4.61 ns | tt, ss_cold | met |
+| phase_nonoverlap | ≥ 0.2 ns | 0.47 ns | ff_hot | met |
 | sel_decode | 0 | 0 | all | met |
+| ota1_stage1_level, ota1_stage2_level | ±20 mV | 1.4, -2.3 mV | ff_hot | met |
+| ota1_headroom_pos, _neg | ≥ 60 mV | 64.3, 65.6 mV | ff_hot | met |
+| ota1_replica_twin, _cascode | ±5 mV | -1.6, 0.9 mV | ff_hot, ss_cold | met |
+| ota1_replica_load | ±5 mV | 8.4 mV | ff_hot | unmet |
+| ota1_stage1_level_mismatch | ±20 mV, 3σ of 16 | 8.3 mV | tt | met |
+| ota1_stage2_level_mismatch | ±20 mV, 3σ of 16 | 23.0 mV | tt | unmet |
+| ota1_headroom_mismatch_pos, _neg | ≥ 60 mV, 3σ of 16 | 66.3, 67.1 mV | tt | met |
+| ota1_well_forward | ≤ 0.3 V | 0.15 V | ff_hot | met |
+| ota1_cm_loop_p1, _p2 | ≤ 0.5 | 0.33, 0.22 | ff_hot | met |
+| ota1_cm_loop_p1_mismatch, _p2_mismatch | ≤ 0.5, 3σ of 16 | 0.30, 0.21 | tt | met |
+| ota1_cm_kick | decays | decays | all | met |
+| ota1_noise_dr (estimate) | ≥ 80 dB | 77.0 dB | ff_hot | unmet |
+| ota1_stability_p1 | ≥ 55° | 57.7° | ff_hot | met |
+| ota2_stability_p1 | ≥ 55° | 60.6° | ss_cold | met |
+| OTA1 crossings (ff -40 C, ss 85 C, both phases) | ≥ 55° | 58.8° | ff_hot, -40 C, phase 1 | met |
+| OTA2 crossings (ff -40 C, ss 85 C, both phases) | ≥ 55° | 58.9° | ss_cold, 85 C | met |
+| int1_settle_ss_hot | ≤ 250 ns | 139.7 ns | ss_cold, 85 C | met |
+| int_startup_level, int_startup_well | ≤ 10 mV, ≤ 0.3 V | none | | simulator stops (tool rows) |
+| overload_recovery | 37 to 43 | none | tt | simulator stop (tool row) |
 
-The planted fault (a NAND holding latch in the comparator) is caught by select_overlap at every
-corner.
+The drawn network (signoff/loris_int1.toml) passes DRC, LVS and extraction, its a1_ratio row
+(Cs1 over Ci1 within 0.2% of 0.2 at every corner) and its planted plate swap, which LVS catches.
+The planted NAND latch in the comparator is caught by select_hold. Our own rule script finds no
+LU.b or wide-metal spacing violation on the drawn cell, and its 27 small cases come out right.
 
-Many whole-loop transients stop with "timestep too small": the solve produces NaN and ngspice
-never leaves it, because the kit's compiled MOS models restart each retry from the last failed
-iterate. The design notes give what was tried. Moving the comparator clock a delay cell after P1
-let both typical-corner loops and loop_test at ff_hot run through; the other loop runs still stop.
+Many whole-loop transients stop with "timestep too small": the solve produces NaN and ngspice-45
+never leaves it (design notes, and `make loop-stop` for a 15-second case). In run C loop_test stopped
+at every corner and in three of its four samples, loop_overload and the start-ups stopped too, and
+loop_normal and sample 4 ran through. Both finished counts are about five low, which is an open
+design fault.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. `make test` prints that list.
@@ -143,24 +142,10 @@ is not part of CI: ngspice-45 stops on it by design of the case (design notes).
 
 ## Run times
 
-Measured in run B, one ngspice thread a run with eight runs at a time on 8 cores. A whole-loop run
-alone is somewhat faster (loop_test took 10.7 minutes at tt).
-
-| Bench | Time a corner |
-|---|---|
-| loop_test | 12.4 to 12.8 min where it runs through |
-| loop_normal | 12.5 min |
-| loop_overload | stops after 9.9 min |
-| int_startup | 2.5 to 4.4 min (two 1 us start-ups, stopping early at tt and ss_cold) |
-| int1_settle | 1.5 to 2.8 min |
-| sel_decode | 1.7 to 2.2 min |
-| ota1_gain | 1.3 to 1.6 min, with 16 mismatch samples at tt |
-| comparator, bs_valid | 0.8 to 1.1 min |
-| ota2_loop, ota1_loop, ota1_cm_loop | 0.3 to 0.8 min |
-| clk_phases, ota1_noise | 15 s |
-| bias_start | 2 s |
-
-The whole CI run took 1352 s (22.5 minutes), including the planted-fault run.
+In run C the bench part of the sign-off run took 2160 s on 8 cores, the planted fault 101 s, and
+the whole CI run 2285 s (38 minutes). The longest benches are the whole-loop transients: loop_test
+at tt took 19 to 25 minutes in development runs with the machine loaded, against the 10 minutes
+aimed at, and ota1_gain takes about 6 minutes a corner or sample at reltol 1e-5.
 
 ## Layout of the repository
 
