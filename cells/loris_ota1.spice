@@ -15,7 +15,7 @@ XMFFDN TWIN TWIN VSS VSS sg13_lv_nmos w=12u l=4u ng=4 as=4.08e-12 ad=4.08e-12 ps
 
 * fold sinks and cascodes
 * Sinks run at 2.7 uA a square (gm/Id near 10), where Vgs clears vdsat by 90 mV at 85 C and
-* leaves the cascode as much. The feedforward mirror's pole (near 15 MHz at L 4 um) must stay
+* leaves the cascode as much. The feedforward mirror's pole (L 4 um) must stay
 * well above the loop's crossover, or its lag turns the cancelled common-mode current into gain
 * through Ci1.
 XMSFP FP TWIN VSS VSS sg13_lv_nmos w=24u l=4u ng=8 as=8.16e-12 ad=8.16e-12 ps=53.44e-6 pd=53.44e-6 $ cancels the input device's current, 96 um2 against 1/f
