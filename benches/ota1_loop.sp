@@ -127,48 +127,10 @@ let sumcm = (v(sp) + v(sn)) / 2
 echo "fixture check, transient against op: stage 1 $t_o1cm $&o1cm, stage 2 $t_outcm $&outcm, well 1 $t_w1 $&w1, summing node $t_sum $&sumcm"
 
 * phase-2 network
-* voltage injection
-alter vinjp ac = 1
-alter vinjn ac = -1
-ac dec 40 10k 1g
-let vx1 = (v(outp) - v(outn)) / 2
-let ix1 = (vinjp#branch - vinjn#branch) / 2
-set vplot = $curplot
-
-* current injection
-alter vinjp ac = 0
-alter vinjn ac = 0
-alter iinjp ac = 1
-alter iinjn ac = -1
-ac dec 40 10k 1g
-let vx2 = (v(outp) - v(outn)) / 2
-let ix2 = (vinjp#branch - vinjn#branch) / 2
-
-let loop = -1 / (1 - 1 / (2 * ({$vplot}.ix1 * vx2 - {$vplot}.vx1 * ix2) + {$vplot}.vx1 + ix2))
-let loop_db = db(loop)
-let loop_ph = 180 / pi * cph(loop)
-
-* first crossing of 0 dB, interpolated in log frequency
-let found = 0
-let k = 0
-while k < length(loop_db) - 1
-  if found = 0
-    if loop_db[k] >= 0
-      if loop_db[k + 1] < 0
-        let x = loop_db[k] / (loop_db[k] - loop_db[k + 1])
-        let f0 = ln(real(frequency[k]))
-        let f1 = ln(real(frequency[k + 1]))
-        let ugf_mhz = exp(f0 + x * (f1 - f0)) / 1e6
-        let pm_deg = 180 + loop_ph[k] + x * (loop_ph[k + 1] - loop_ph[k])
-        let found = 1
-      end
-    end
-  end
-  let k = k + 1
-end
+.include benches/loop_gain.inc
 if found = 1
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_now"
+  echo "ugf_mhz = $&ugf_now"
 end
 
 * phase-1 network: Cs1 off the summing nodes, so the feedback factor is higher
@@ -176,51 +138,11 @@ set vsup = "$&vsupply"
 alter vp1 dc = $vsup
 alter vp1b dc = 0
 alter vp2 dc = 0
-alter iinjp ac = 0
-alter iinjn ac = 0
 
-* voltage injection
-alter vinjp ac = 1
-alter vinjn ac = -1
-ac dec 40 10k 1g
-let vx1 = (v(outp) - v(outn)) / 2
-let ix1 = (vinjp#branch - vinjn#branch) / 2
-set vplot = $curplot
-
-* current injection
-alter vinjp ac = 0
-alter vinjn ac = 0
-alter iinjp ac = 1
-alter iinjn ac = -1
-ac dec 40 10k 1g
-let vx2 = (v(outp) - v(outn)) / 2
-let ix2 = (vinjp#branch - vinjn#branch) / 2
-
-let loop = -1 / (1 - 1 / (2 * ({$vplot}.ix1 * vx2 - {$vplot}.vx1 * ix2) + {$vplot}.vx1 + ix2))
-let loop_db = db(loop)
-let loop_ph = 180 / pi * cph(loop)
-
-* first crossing of 0 dB, interpolated in log frequency
-let found = 0
-let k = 0
-while k < length(loop_db) - 1
-  if found = 0
-    if loop_db[k] >= 0
-      if loop_db[k + 1] < 0
-        let x = loop_db[k] / (loop_db[k] - loop_db[k + 1])
-        let f0 = ln(real(frequency[k]))
-        let f1 = ln(real(frequency[k + 1]))
-        let ugf_p1_mhz = exp(f0 + x * (f1 - f0)) / 1e6
-        let pm_p1_deg = 180 + loop_ph[k] + x * (loop_ph[k + 1] - loop_ph[k])
-        let found = 1
-      end
-    end
-  end
-  let k = k + 1
-end
+.include benches/loop_gain.inc
 if found = 1
-  echo "pm_p1_deg = $&pm_p1_deg"
-  echo "ugf_p1_mhz = $&ugf_p1_mhz"
+  echo "pm_p1_deg = $&pm_now"
+  echo "ugf_p1_mhz = $&ugf_now"
 end
 .endc
 .end
