@@ -44,12 +44,12 @@ XCCP OUTP FP cap_cmim w=25.8u l=25.8u $ 1.0 pF, about 60 degrees in both phases 
 XCCN OUTN FN cap_cmim w=25.8u l=25.8u $ 1.0 pF
 
 * second-stage feedforward
-XMT2P T2P O1P VSS VSS sg13_hv_nmos w=48u l=1u ng=4 as=16.32e-12 ad=16.32e-12 ps=98.72e-6 pd=98.72e-6 $ four M2 fingers, enough area for 3 sigma of level
-XMT2CP PD2 VC2 T2P VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.72e-12 ad=2.72e-12 ps=18.72e-6 pd=18.72e-6 $ holds the twin drain at the output level
-XMT2N T2N O1N VSS VSS sg13_hv_nmos w=48u l=1u ng=4 as=16.32e-12 ad=16.32e-12 ps=98.72e-6 pd=98.72e-6 $ four M2 fingers
-XMT2CN PD2 VC2 T2N VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.72e-12 ad=2.72e-12 ps=18.72e-6 pd=18.72e-6 $ holds the twin drain at the output level
-XMD2P PD2 PD2 VDD WREF2 sg13_lv_pmos w=6.24u l=1.5u ng=4 as=2.122e-12 ad=2.122e-12 ps=15.2e-6 pd=15.2e-6 $ a quarter of a stage-2 load, 4% wider for the mirror's Vds difference
-XMD2N PD2 PD2 VDD WREF2 sg13_lv_pmos w=6.24u l=1.5u ng=4 as=2.122e-12 ad=2.122e-12 ps=15.2e-6 pd=15.2e-6 $ a quarter of a stage-2 load
+XMT2P T2P O1P VSS VSS sg13_hv_nmos w=96u l=1u ng=8 as=32.64e-12 ad=32.64e-12 ps=197.4e-6 pd=197.4e-6 $ eight M2 fingers, the area that 3 sigma of level needs
+XMT2CP PD2 VC2 T2P VSS sg13_lv_nmos w=16u l=1u ng=8 as=5.44e-12 ad=5.44e-12 ps=37.44e-6 pd=37.44e-6 $ holds the twin drain at the output level
+XMT2N T2N O1N VSS VSS sg13_hv_nmos w=96u l=1u ng=8 as=32.64e-12 ad=32.64e-12 ps=197.4e-6 pd=197.4e-6 $ eight M2 fingers
+XMT2CN PD2 VC2 T2N VSS sg13_lv_nmos w=16u l=1u ng=8 as=5.44e-12 ad=5.44e-12 ps=37.44e-6 pd=37.44e-6 $ holds the twin drain at the output level
+XMD2P PD2 PD2 VDD WREF2 sg13_lv_pmos w=12.48u l=1.5u ng=8 as=4.243e-12 ad=4.243e-12 ps=30.4e-6 pd=30.4e-6 $ half a stage-2 load, trimmed 4% for the mirror's Vds difference
+XMD2N PD2 PD2 VDD WREF2 sg13_lv_pmos w=12.48u l=1.5u ng=8 as=4.243e-12 ad=4.243e-12 ps=30.4e-6 pd=30.4e-6 $ half a stage-2 load
 
 * replica bias, every branch an input replica with its gate on VCM
 XMR1 FIXED VCM VDD VDD sg13_lv_pmos w=3.25u l=9u ng=2 as=1.105e-12 ad=1.105e-12 ps=7.86e-6 pd=7.86e-6 $ a quarter of an input device, 4 uA, enough to charge the fixed-sink gates within the reset
