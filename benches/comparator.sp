@@ -64,7 +64,7 @@ cqb qb vss 5f
 cbs bs vss 10f
 
 .control
-save q dp dn p2d
+save bs dp dn p2d
 tran 0.2n $&tstop 0 2n
 let vh = vlogic/2
 let nend = length(time)
@@ -73,13 +73,13 @@ if time[nend - 1] < tstop - 1n
   quit 1
 end
 
-* decisions read in mid phase 2 of clocks 1 to 12
+* registered decisions read in mid phase 2 of clocks 1 to 12
 let wrong = 0
 let k = 1
 while k <= 12
   let tread = tstart + (k + 0.75)*tclk
   let near = (time gt tread - 20n) and (time lt tread + 20n)
-  let qk = mean(near*v(q))/mean(near)
+  let qk = mean(near*v(bs))/mean(near)
   let want = 1
   if (k > 3 & k < 7) | k > 9
     let want = 0
@@ -99,7 +99,7 @@ let both = (v(dp) gt vh) and (v(dn) gt vh) and (time gt t0)
 let overlap = vecmax(both)
 
 let inp2d = (v(p2d) gt vh) and (time gt t0)
-let active = (v(q) gt vh)*v(dp) + (v(q) le vh)*v(dn)
+let active = (v(bs) gt vh)*v(dp) + (v(bs) le vh)*v(dn)
 let dropped = inp2d and (active le vh)
 let p2dpoints = mean(inp2d)*length(inp2d)
 if p2dpoints < 100

@@ -1,4 +1,4 @@
-* loris_clkgen: phases, DAC selects, test decode, reset and bitstream flop
+* loris_clkgen: phases, DAC selects, test decode, reset and bit register
 .subckt loris_clkgen VDD VSS CLK RST_N READY TEST SEL1 SEL0 Q QB
 + P1 P1B P1D P2 P2D CLKC DP DN SIN TH TL TS RST RSTB BS
 
@@ -44,12 +44,18 @@ xp2_drv P2 p2_n VDD VSS sg13g2_inv_2 $ top-plate switch gates and wiring
 xl2 d2n ramp2 ramp2 ramp2 ramp2 VDD VSS sg13g2_nor4_1 $ low trip; P2D driver and two select gates
 xp2d_drv P2D d2n VDD VSS sg13g2_inv_2 $ integrator 2 bottom-plate gates and wiring
 
-* DAC selects from the comparator latch
-* Q and QB change only at the start of phase 1, while d2n is high, so the selects never glitch.
+* bit register
+* The comparator latch is read once, on the falling CLK edge, and the DAC and BS both take that
+* register, so the bit fed back is always the bit sent out.
+xbit bit clk_b Q VDD VDD VSS sg13g2_dfrbpq_1 $ two select gates, the inverter and the BS driver
+xbit_b bit_b bit VDD VSS sg13g2_inv_1 $ one select gate
+
+* DAC selects from the registered bit
+* The bit changes just after the falling CLK edge, while d2n is still high, so the selects never glitch.
 * A select opens only once a buffered copy of d2n has risen too, so it stays on until P2D is off.
 xd2n_late d2n_late d2n VDD VSS sg13g2_buf_1 $ one gate delay
-xdp DP d2n d2n_late QB VDD VSS sg13g2_a21oi_2 $ DAC switch gates of both integrators and wiring
-xdn DN d2n d2n_late Q VDD VSS sg13g2_a21oi_2 $ matches xdp
+xdp DP d2n d2n_late bit_b VDD VSS sg13g2_a21oi_2 $ DAC switch gates of both integrators and wiring
+xdn DN d2n d2n_late bit VDD VSS sg13g2_a21oi_2 $ matches xdp
 xbusy2 busy2 DP DN VDD VSS sg13g2_or2_1 $ one gate load
 
 * test decode, static
@@ -72,6 +78,6 @@ xrun run RST_N READY VDD VSS sg13g2_and2_1 $ two driver inputs
 xrst RST run VDD VSS sg13g2_inv_2 $ reset switches of both integrators and OTAs
 xrstb RSTB run VDD VSS sg13g2_buf_2 $ reset switches of both OTAs
 
-* bitstream, registered on the falling CLK edge
-xbs BS clk_b Q VDD VDD VSS sg13g2_dfrbpq_1 $ 10 fF controller input
+* bitstream
+xbs BS bit VDD VSS sg13g2_buf_1 $ 10 fF controller input
 .ends loris_clkgen

@@ -28,6 +28,6 @@ xbuf_b set_q outb VDD VSS sg13g2_buf_1 $ matches xbuf_a
 
 * NOR latch, holds the bit while both outputs are low
 * outb wins when INP is above INN, so it sets Q.
-xlatch_q Q reset_q QB VDD VSS sg13g2_nor2_1 $ drives two select gates and the BS flop
+xlatch_q Q reset_q QB VDD VSS sg13g2_nor2_1 $ drives the bit register
 xlatch_qb QB set_q Q VDD VSS sg13g2_nor2_1 $ matches xlatch_q
 .ends loris_comparator

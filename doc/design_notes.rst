@@ -94,6 +94,17 @@ drain sits at the load diode's gate, 0.27 V above the first-stage output there, 
 conductance of an L 2 to 2.5 um cascode carries that into 10 mV of Vgs. Lengthening it from 2 to
 2.5 um moved the offset from 8.1 to 7.5 mV.
 
+Second-stage level with mismatch
+--------------------------------
+
+The second stage's level is set by the ratio of the stage-2 twins and their diodes to M2 and its
+loads, and the well can only take up what that ratio misses through the loads' body gm, about
+0.5 V for each unit of current error. With the twins at a sixteenth of M2 the level moved by about
+14 mV sigma over 16 samples at tt, and at a quarter by 7.6 mV (23.0 mV at 3 sigma against 20). At
+half of M2, with the diodes and twin cascodes doubled as well, the 3-sigma figure is 18.1 mV
+(ota1_gain with 16 samples at tt, 2026-12-26 03:00 UTC). The twins add 10 uA and 0.5 pF on each
+first-stage output, which cost about 2 degrees of phase margin at ff_hot in phase 1 (55.8 degrees).
+
 Common-mode oscillation from the feedforward mirror
 ---------------------------------------------------
 
@@ -240,21 +251,27 @@ in development runs, and putting the old clock generator back still stopped at 2
 stop follows the circuit's time steps rather than one block. loop_normal and sample 4 ran through.
 The rows stand in signoff/pending as tool rows with the block rows standing in.
 
-Counts five low
----------------
+Counts five low: the DAC took a bit that BS never showed
+--------------------------------------------------------
 
-loop_normal counts 35 against the ideal 40, and the one test-mode sample that ran through counts 91
-against 96. Both are short by about five counts, an error of about -30 mV at the input. This
-landing changed OTA1, the clock generator (selects cut from the phase ramp) and the network
-(drawn and extracted) together, and the cause has not been found. The candidates to split first
-are the bottom-plate timing against the extracted network, and the OTA1 offset and its
-common-mode behaviour under the full Cs1 charge of each phase 2.
+loop_normal counted 35 against the ideal 40, and the one test-mode sample that ran through counted
+91 against 96. We split the loop first. Integrator 1 alone, with the real clock generator and
+comparator, the extracted network and the comparator inputs forced, moved its output by +50.1 and
+-110.2 mV a clock at -0.15 V in (ideal +50 and -110) and by +120.2 and -40.2 mV in test mode at
++half scale, so the network, the OTA and the DAC were right to 0.1%. A full loop_normal run with
+every bit node saved then showed the fault: over the count window BS held 35 ones, Q read at a quarter
+period held 31 and DP in phase 2 held 39, and the integrator 1 output itself said about 40.
 
-Latch fault now drops the select
---------------------------------
+The comparator's NOR latch changed state in 20 of 159 clocks late in phase 1, about 7 ns after the
+falling CLK edge, where P1D falls and a 0.6 ns time step ends. Its inputs had not moved (Y2 at
+-75 mV and steady) and the StrongARM was still evaluating, so no input can explain it. The BS flop
+had sampled Q on the falling edge a few ns before, while the DAC selects take Q through phase 2.
+Whatever flips the latch (we suspect the simulator, which restarts a rejected step from its last
+iterate, see the stops above), the loop fed back a different bit from the one it sent out.
 
-The planted NAND latch drives Q and QB high together in phase 2. The first select gates let both
-DAC selects on, which select_overlap caught. Each select is now an a21oi gated off by its latch
-output, so the same fault leaves both selects off, select_overlap stays at 0, and select_hold
-catches it instead: with the fault in, the comparator bench prints select_hold 0 and six wrong
-decisions (the fault run of run C, 2026-12-26 00:10 UTC).
+We now register the bit once, on the falling CLK edge, and both the DAC selects and BS come from
+that register (loris_clkgen, xbit). The comparator bench reads the registered bit. A planted fault
+clocks the register on the wrong edge, and decisions_wrong catches it with three wrong decisions.
+The planted NAND latch no longer does any harm: the register reads the latch while the StrongARM
+still drives it, and the comparator bench with that fault gives select_hold 1 and no wrong
+decision, so it stands in signoff/pending as a fault that catches nothing.
