@@ -65,12 +65,14 @@ test: gain-check layout layout-rules-test layout-rules
 	echo "signoff: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0 -a $$passed -gt 0
 
-# ota1_gain's readings on an amplifier of known gain (60 dB)
+# the gain benches' readings on amplifiers of known gain
 gain-check:
 	@mkdir -p build
-	@ngspice -b tests/cases/ota1_gain_known.sp > build/ota1_gain_known.log 2>&1; \
-	grep -h 'gain_min_db\|known_gain_error_db\|ota1_gain_known:' build/ota1_gain_known.log; \
-	grep -q '^ota1_gain_known: pass' build/ota1_gain_known.log
+	@for ota in ota1 ota2; do \
+	  ngspice -b tests/cases/$${ota}_gain_known.sp > build/$${ota}_gain_known.log 2>&1; \
+	  grep -h 'gain_min_db\|known_gain_error_db\|_gain_known:' build/$${ota}_gain_known.log; \
+	  grep -q "^$${ota}_gain_known: pass" build/$${ota}_gain_known.log || exit 1; \
+	done
 
 # drawn cells, written to build/layout by Magic in batch mode
 MAGIC ?= magic

@@ -105,6 +105,28 @@ half of M2, with the diodes and twin cascodes doubled as well, the 3-sigma figur
 (ota1_gain with 16 samples at tt, 2026-12-26 03:00 UTC). The twins add 10 uA and 0.5 pF on each
 first-stage output, which cost about 2 degrees of phase margin at ff_hot in phase 1 (55.8 degrees).
 
+Integrator 2 OTA brought in line with OTA1
+------------------------------------------
+
+OTA2 kept the first landing's circuit after OTA1 was repaired: an lv second stage, replica cascodes
+stacked on the sink diodes and an rppd nulling resistor. In ota2_gain at tt its fold sinks ran
+41 mV into triode at both ends of integrator 2's +-0.24 V, the gain read 59.7 dB and the
+second-stage level sat 9.4 mV low. We rebuilt it as OTA1 at a tenth of its width, with the hv
+second stage, VCN from a cascode diode on a copy of the feedforward diode, the level finger fed
+from its own replica, and 0.15 pF Miller capacitors into the fold nodes in place of the nulling
+resistor. The fixed sinks and first-stage loads run at OTA1's current density but half its length,
+because integrator 2's noise is shaped by the loop. It draws 20.2 uA at tt, against 21.2 uA before,
+and its phase margin is 67.6 degrees or more in both networks at every corner and crossing
+(development runs of ota2_loop, 2026-12-26 03:20 UTC).
+
+The stage-2 load mirror did not scale by width. OTA1's 3.6% trim between its load and diode fingers
+corrects the narrow-width effect of a 3.24 um load finger against a 1.56 um diode finger as much as
+their drain voltages. On 1.5 and 0.72 um fingers the level sat 7.6 mV low at tt and about 21 mV low
+at ff_hot, and on near-equal 1.30 and 1.25 um fingers it sat 29.8 mV high at ff_hot. We kept OTA1's
+two-to-one finger proportion (2.59 and 1.236 um) and made the diodes 1% narrower, which puts the
+level at -4.0 mV at ff_hot, +4.7 mV at ss_cold and +1.2 mV at tt. With 0.125 pF the phase-1
+margin was 56 to 57 degrees, so we used 0.15 pF.
+
 Common-mode oscillation from the feedforward mirror
 ---------------------------------------------------
 
