@@ -27,7 +27,7 @@ loop:
 	echo "$$summary"
 
 # Reproduction of the whole-loop simulator stop, outside CI: it passes only on a simulator that runs
-# the deck through, and ngspice-45 stops a few ns after the first rising CLK edge.
+# the deck through, and ngspice-45 stops at 0.44 us, while the supply ramps.
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 STOP_OUT := build/loop_stop

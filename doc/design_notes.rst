@@ -228,14 +228,17 @@ CLK edge. The busiest windows are 4 to 8 ns after the rising edge (P2D and the D
 rises, the comparator regenerates) and 2 to 10 ns after the falling edge (P1D falls, the Cs1 selects
 close, P2 rises).
 
-The stop in 15 seconds
-----------------------
+The stop in ten seconds
+-----------------------
 
-tests/cases/loop_stop.sp is loop_test at tt with mismatch sample 2, cut at 2.6 us. ngspice-45 stops
-at 2.00067 us, 0.7 ns into the first rising CLK edge, while the clock inverters and the BS flop's
-clock buffers switch, and after the stop every device reads NaN. `make loop-stop` passes only on a
-simulator that reaches 2.6 us. The same deck with one extra stop at 1.9 us runs through, so a single
-short case says little about a remedy.
+tests/cases/loop_stop.sp is loop_test at tt with a mismatch sample, cut at 2.6 us. It includes the
+project's cells as they are, so each change of a cell moves its stop. Mismatch sample 2 stopped 0.7 ns
+into the first rising CLK edge with the clock generator and OTAs of run C, and after the stop every
+device read NaN. With the OTAs and the bit register of this landing that sample runs through, so we
+cut the case again from sample 8, which stops at 0.44 us while the supply ramps, with "Timestep too
+small" at node inp (ten seconds of run time). `make loop-stop` passes only on a simulator that
+reaches 2.6 us. The same deck with one extra stop at 1.9 us ran through before, so a single short
+case says little about a remedy.
 
 Wide-metal check that saw nothing
 ---------------------------------

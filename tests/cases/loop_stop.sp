@@ -1,13 +1,13 @@
-loop_stop: whole modulator at tt with mismatch sample 2, up to the first clock edges
-* Reproduction of the whole-loop simulator stop (make loop-stop), about 15 s of run time.
-* A correct simulator runs to 2.6 us and prints "loop_stop_reached_end = 1". An ngspice build that
-* restores the last accepted solution after a rejected step ran this mismatch sample through.
-* ngspice-45 stops at 2.00067 us, 0.7 ns into the first rising CLK edge, with "Timestep too small"
-* at node clk, and prints "loop_stop_reached_end = 0" and the time. Every device then reads NaN.
+loop_stop: whole modulator at tt with mismatch sample 8, through the supply ramp and the first clock edges
+* Reproduction of the whole-loop simulator stop (make loop-stop), a few seconds of run time.
+* A correct simulator runs to 2.6 us and prints "loop_stop_reached_end = 1". ngspice-45 stops at
+* 0.44 us, while the supply ramps and before the first CLK edge, with "Timestep too small" at node
+* inp, and prints "loop_stop_reached_end = 0" and the time. Mismatch sample 2, which stopped at the
+* first rising CLK edge with the earlier clock generator and OTAs, now runs through.
 
 * corner header and OSDI models come from the make target, for the kit under PDK_ROOT
 .include ../../build/loop_stop/header.spice
-.option seed=2 reltol=1e-4 method=gear
+.option seed=8 reltol=1e-4 method=gear
 .temp 27
 .param vdd = 1.2
 .param vcm = 0.35
