@@ -12,8 +12,6 @@ int_startup: OTA levels and wells of both integrators after power-up, whole modu
 .include cells/loris_int2.spice
 .include cells/loris_top.spice
 
-.option reltol=1e-3
-
 .param tclk = 976.5625n
 .param tramp = 1u
 .param trst = 13u

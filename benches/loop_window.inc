@@ -13,9 +13,8 @@
 .csparam tstop = {tstop}
 .csparam vlogic = {vdd}
 
-* The whole loop runs at reltol 1e-3, against 1e-4 for the block benches, which halves the run
-* time. A run at 1e-4 stalled before its window, so no count at 1e-4 exists (design notes).
-.option reltol=1e-3
+* The whole loop keeps the block benches' reltol of 1e-4. At 1e-3 the comparator latch and the
+* bit register changed state between clock edges with no input to drive them (design notes).
 
 * Supply straight from the source: a series resistance stalled the solver at clock edges.
 * The bench references each come through their source resistance.
