@@ -77,19 +77,24 @@ MAGIC ?= magic
 KLAYOUT ?= klayout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := build/layout/loris_int1_sc.gds
+LAYOUT_CELLS := loris_int1_sc loris_ota1 loris_int1
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/loris_int1.tcl
-	@mkdir -p build/layout && rm -f $@
+# one Magic run draws every cell; Magic leaves layers off the rppd resistors, so we add them
+$(LAYOUT_GDS) &: layout/loris_int1.tcl layout/loris_ota1.tcl layout/mend_rppd.py
+	@mkdir -p build/layout && rm -f $(LAYOUT_GDS)
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/loris_int1.tcl > magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }
-	@grep -q "^loris_int1_sc: " build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  grep -q "^$$cell: " build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }; \
+	done
+	@for gds in $(LAYOUT_GDS); do $(PYTHON) layout/mend_rppd.py $$gds || exit 1; done
 
 # LU.b and wide-metal spacing, measured by our own script on the drawn cells
 layout-rules: $(LAYOUT_GDS)
-	$(PYTHON) layout/check_rules.py $(LAYOUT_GDS)
+	@for gds in $(LAYOUT_GDS); do $(PYTHON) layout/check_rules.py $$gds || exit 1; done
 
 # the same script on small drawn cases; a case named *_pass must pass and *_fail must fail
 RULE_CASES := build/layout_rules
@@ -109,9 +114,11 @@ layout-rules-test:
 	echo "layout rule cases: $$total run, $$wrong wrong"; \
 	test $$total -gt 0 -a $$wrong -eq 0
 
-# picture of the drawn network for the README
+# pictures of the drawn cells for the README
 layout-png: $(LAYOUT_GDS)
-	$(KLAYOUT) -zz -rd gds=$(LAYOUT_GDS) -rd png=doc/loris_int1_sc.png -r layout/snapshot.py
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(KLAYOUT) -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png -r layout/snapshot.py || exit 1; \
+	done
 
 lock:
 	$(SIGNOFF) lock

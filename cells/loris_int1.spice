@@ -6,9 +6,4 @@ xsc VDD VSS INP INN VCM VREFP VREFN TAPH TAPM TAPL S1P S1N Y1P Y1N
 * the P-side summing node drives the inverting input, so Y1P follows the P-side input
 xota VDD VSS S1N S1P Y1P Y1N VCM IBN P1 P1B RST RSTB loris_ota1
 
-* estimated wiring between the network and the OTA
-cw_s1p S1P VSS 8f
-cw_s1n S1N VSS 8f
-cw_y1p Y1P VSS 12f
-cw_y1n Y1N VSS 12f
 .ends loris_int1

@@ -336,10 +336,83 @@ proc draw_int1_sc {} {
     puts "loris_int1_sc: [box values]"
 }
 
+# loris_int1: the network above its OTA, joined along their left edges
+
+namespace eval int1 {
+    # network net, OTA net; the OTA's inputs cross, so S1P drives INN
+    variable joins {S1P INN  S1N INP  Y1P OUTP  Y1N OUTN  VCM VCM  P1 P1  RST RST  VSS VSS  VDD VDD}
+    variable network_ports {INP INN VCM VREFP VREFN TAPH TAPM TAPL Y1P Y1N P1 P1D P2 P2D DP DN SIN TH TL TS RST}
+    variable ota_ports {IBN P1B RSTB}
+}
+
+# y of a network pin on the left edge
+proc int1::network_pin {net} {
+    switch $net {
+        P1D {return 12.5}
+        P2D {return 13.1}
+        VSS {return [int1_sc::bus_y VSS]}
+        VDD {return 3.78}
+    }
+    if {$net in $int1_sc::gate_nets} {return [int1_sc::gate_y $net]}
+    return [int1_sc::bus_y $net]
+}
+
+proc draw_int1 {} {
+    load loris_int1 -force
+    box values 0um 0um 0um 0um
+    getcell loris_int1_sc child 0um 0um parent 0um 0um
+    lassign $ota1::extent left bottom right top
+    set dx [expr {-$left}]
+    set dy [expr {-12.0 - $top}]
+    box values 0um 0um 0um 0um
+    getcell loris_ota1 child 0um 0um parent ${dx}um ${dy}um
+
+    # one Metal4 column per joined net, Metal3 out to each pin
+    set x -1.5
+    foreach {network ota} $int1::joins {
+        set y_network [int1::network_pin $network]
+        set y_ota [expr {[dict get $ota1::pins $ota] + $dy}]
+        rect m4 [expr {$x - 0.15}] [expr {$y_ota - 0.15}] [expr {$x + 0.15}] [expr {$y_network + 0.15}]
+        rect m3 [expr {$x - 0.15}] [expr {$y_ota - 0.15}] 0.6 [expr {$y_ota + 0.15}]
+        via_strip 3 $x $y_ota
+        if {$network eq "VDD"} {
+            # the network's VDD is the inverters' Metal1 rail
+            rect m1 [expr {$x - 0.3}] 3.56 2.2 4.0
+            via 1 $x $y_network
+            via 2 $x $y_network
+        } else {
+            rect m3 [expr {$x - 0.15}] [expr {$y_network - 0.15}] 0.6 [expr {$y_network + 0.15}]
+        }
+        via_strip 3 $x $y_network
+        set x [expr {$x - 1.0}]
+    }
+
+    # ports
+    foreach net $int1::network_ports {
+        set y [int1::network_pin $net]
+        pin $net m3 -0.6 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+    }
+    pin VSS m3 -0.6 [expr {[int1::network_pin VSS] - 0.15}] 0.6 [expr {[int1::network_pin VSS] + 0.15}]
+    pin VDD m1 -0.6 3.56 0.6 4.0
+    foreach net $int1::ota_ports {
+        set y [expr {[dict get $ota1::pins $net] + $dy}]
+        pin $net m3 -0.6 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
+    }
+    select top cell
+    puts "loris_int1: [box values]"
+}
+
 # kit inverter read as it is drawn
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 draw_int1_sc
 gds write loris_int1_sc.gds
+
+source [file join [file dirname [info script]] loris_ota1.tcl]
+draw_ota1
+gds write loris_ota1.gds
+
+draw_int1
+gds write loris_int1.gds
 quit -noprompt
