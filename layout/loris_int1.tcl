@@ -339,8 +339,9 @@ proc draw_int1_sc {} {
 # loris_int1: the network above its OTA, joined along their left edges
 
 namespace eval int1 {
-    # network net, OTA net; the OTA's inputs cross, so S1P drives INN
-    variable joins {S1P INN  S1N INP  Y1P OUTP  Y1N OUTN  VCM VCM  P1 P1  RST RST  VSS VSS  VDD VDD}
+    # Network net and OTA net, in column order from the right. The OTA's inputs cross, so S1P
+    # drives INN. Each summing node runs between two quiet columns.
+    variable joins {VSS VSS  S1P INN  VDD VDD  S1N INP  VCM VCM  Y1P OUTP  Y1N OUTN  P1 P1  RST RST}
     variable network_ports {INP INN VCM VREFP VREFN TAPH TAPM TAPL Y1P Y1N P1 P1D P2 P2D DP DN SIN TH TL TS RST}
     variable ota_ports {IBN P1B RSTB}
 }

@@ -321,6 +321,13 @@ proc ota1::row {name entries y} {
         add_nets gate_nets [string range [lindex $run 0] 1 end]
     }
 
+    # The VDD track runs between the two inputs and an empty track keeps them from the rest,
+    # so both couple alike and only to the supply.
+    if {"INP" in $gate_nets && "INN" in $gate_nets} {
+        set others [lmap net $gate_nets {expr {$net in {INP VDD INN} ? [continue] : $net}}]
+        set gate_nets [concat $others {{} INP VDD INN}]
+    }
+
     set gate_channel ${name}_gates
     set pin_channel ${name}_pins
     dict set channels $gate_channel [list $y $gate_nets]
