@@ -94,24 +94,24 @@ namespace eval ota1 {
         XRW2  0.5  192  VDD WREF2
     }
 
-    # Rows from the bottom up. An entry is a device with the fingers of this part of it,
-    # a dummy (pmos unit of the input quad on VDD), a gap in um, or | for the row's centre line.
+    # Rows from the bottom up. An entry is a device, or a part of one when a finger count follows,
+    # a dummy (an input-quad unit on VDD), gap and a width in um, or | for the row's centre line.
     # The input quad is two rows of two-finger units, A B C D B A over B A D C A B
     # (A XMINP, B XMINN, C XMTWP, D XMTWN), so all four share one centroid.
     variable rows {
-        sinks   {XMSXP 8 XMSFP 8 XMCP 8 | XMCN 8 XMSFN 8 XMSXN 8}
-        mirrors {XMW1 1 XMIB 1 XMFXD 2 XMPBM 4 XMPBC 4 XMT2CP 4 XMFFDP 4 | XMFFDN 4 XMT2CN 4 XMCT 4 XMFT 4 XMC2T 1 XMW2 1}
-        stage2  {XM2P 16 XMT2P 4 | XMLV1 4 | XMT2N 4 XM2N 16}
-        quad1   {XMR3 4 dummy XMINP 2 XMINN 2 XMTWP 2 | XMTWN 2 XMINN 2 XMINP 2 dummy XMR4 4}
-        quad2   {XMR1 2 dummy XMINN 2 XMINP 2 XMTWN 2 | XMTWP 2 XMINP 2 XMINN 2 dummy XMR5 1}
-        switches {XSR1P 1 XSA1P 1 XSC1P 1 XSR2P 1 XSA2P 1 XSC2P 1 | XSC2N 1 XSA2N 1 XSR2N 1 XSC1N 1 XSA1N 1 XSR1N 1
-                  5 XSR1PP 1 XSA1PP 1 XSC1PP 1 XSB1P 1 XSD1P 1 XSW1 1 XSB2P 1 XSD2P 1
-                  XSD2N 1 XSB2N 1 XSW2 1 XSD1N 1 XSB1N 1 XSC1NP 1 XSA1NP 1 XSR1NP 1}
-        loads1  {XML1P 8 | XML1N 8}
-        loads2  {XML1N 8 | XML1P 8}
-        loads3  {XMPB1 8 6 XML2P 8 | XML2N 8 6 XMD2P 4 XMD2N 4}
-        res1    {| XRW1 |}
-        res2    {| XRW2 |}
+        sinks    {XMSXP XMSFP XMCP | XMCN XMSFN XMSXN}
+        mirrors  {XMW1 XMIB XMFXD XMPBM XMPBC XMT2CP XMFFDP | XMFFDN XMT2CN XMCT XMFT XMC2T XMW2}
+        stage2   {XM2P XMT2P | XMLV1 | XMT2N XM2N}
+        quad1    {XMR3 dummy XMINP 2 XMINN 2 XMTWP 2 | XMTWN 2 XMINN 2 XMINP 2 dummy XMR4}
+        quad2    {XMR1 dummy XMINN 2 XMINP 2 XMTWN 2 | XMTWP 2 XMINP 2 XMINN 2 dummy XMR5}
+        switches {XSR1P XSA1P XSC1P XSR2P XSA2P XSC2P | XSC2N XSA2N XSR2N XSC1N XSA1N XSR1N
+                  gap 5 XSR1PP XSA1PP XSC1PP XSB1P XSD1P XSW1 XSB2P XSD2P
+                  XSD2N XSB2N XSW2 XSD1N XSB1N XSC1NP XSA1NP XSR1NP}
+        loads1   {XML1P 8 | XML1N 8}
+        loads2   {XML1N 8 | XML1P 8}
+        loads3   {XMPB1 gap 6 XML2P | XML2N gap 6 XMD2P XMD2N}
+        res1     {| XRW1 |}
+        res2     {| XRW2 |}
     }
     variable caprow {XCR2P XCS2P XCR1P XCS1P XCCP | XCCN XCS1N XCR1N XCS2N XCR2N}
 
@@ -124,6 +124,7 @@ namespace eval ota1 {
     variable part 0
     variable pins {}
     variable extent {}
+    variable placed {}
 }
 
 proc ota1::device {name} {
@@ -198,6 +199,7 @@ proc ota1::generate {name type args} {
 # A part is {kind instance width height terminals}; terminals are the nets the wiring needs.
 proc ota1::parts {entries} {
     variable part
+    variable placed
     set parts {}
     set index 0
     while {$index < [llength $entries]} {
@@ -205,8 +207,9 @@ proc ota1::parts {entries} {
         incr index
         if {$entry eq "|"} {
             lappend parts [list centre]
-        } elseif {[string is double -strict $entry]} {
-            lappend parts [list gap $entry]
+        } elseif {$entry eq "gap"} {
+            lappend parts [list gap [lindex $entries $index]]
+            incr index
         } elseif {$entry eq "dummy"} {
             set instance dummy_[incr part]
             set size [generate $instance sg13_lv_pmos w 1.625 l 9 nf 2 m 1 guard 0 topc 0 botc 1]
@@ -217,9 +220,13 @@ proc ota1::parts {entries} {
             set size [generate $instance rppd w $w l $l m 1 nx 1 guard 0 bar 0]
             lappend parts [list res $instance [lindex $size 1] [lindex $size 0] [list $a $b $l]]
         } else {
-            set fingers [lindex $entries $index]
-            incr index
             lassign [device $entry] type w l ng drain gate source bulk
+            set fingers $ng
+            if {[string is integer -strict [lindex $entries $index]]} {
+                set fingers [lindex $entries $index]
+                incr index
+            }
+            dict incr placed $entry $fingers
             set instance ${entry}_[incr part]
             # The generator puts a narrow device's gate contact closer to its source and drain
             # pads than the Metal1 and Metal2 spaces allow, so we move it down.
@@ -517,6 +524,12 @@ proc draw_ota1 {} {
         set y [ota1::row $name $entries $y]
     }
     ota1::cap_row $y
+
+    # every finger of every device placed exactly once
+    foreach {name type w l ng drain gate source bulk} $ota1::devices {
+        set count [expr {[dict exists $ota1::placed $name] ? [dict get $ota1::placed $name] : 0}]
+        if {$count != $ng} {error "$name: $count of its $ng fingers placed"}
+    }
     ota1::risers
     ota1::buses
     select top cell
