@@ -113,6 +113,9 @@ namespace eval ota1 {
         res1     {| XRW1 |}
         res2     {| XRW2 |}
     }
+    # consecutive rows whose n-wells are one well
+    variable shared_wells {quad1 quad2 loads1 loads2}
+
     variable caprow {XCR2P XCS2P XCR1P XCS1P XCCP | XCCN XCS1N XCR1N XCS2N XCR2N}
 
     variable ports {VDD VSS INP INN OUTP OUTN VCM IBN P1 P1B RST RSTB}
@@ -125,6 +128,7 @@ namespace eval ota1 {
     variable pins {}
     variable extent {}
     variable placed {}
+    variable wells {}
 }
 
 proc ota1::device {name} {
@@ -295,6 +299,7 @@ proc ota1::drop {channel net x y} {
 # One row: gate channel, ties, parts, source/drain channel. Returns the y above it.
 proc ota1::row {name entries y} {
     variable channels
+    variable wells
     set parts [parts $entries]
     set lefts [layout_row $parts]
 
@@ -350,7 +355,9 @@ proc ota1::row {name entries y} {
         set net [string range $tie 1 end]
         tie $kind $net [expr {$x1 - 1.4}] [expr {$x2 + 0.4}] $y_tie $gate_channel
         if {$kind eq "n"} {
-            rect nwell [expr {$x1 - 1.9}] [expr {$y_tie - 0.5}] [expr {$x2 + 0.9}] [expr {$y_parts + $height + 0.3}]
+            set well [list [expr {$x1 - 1.9}] [expr {$y_tie - 0.5}] [expr {$x2 + 0.9}] [expr {$y_parts + $height + 0.3}]]
+            rect nwell {*}$well
+            dict set wells $name $net $well
         }
     }
 
@@ -524,6 +531,15 @@ proc draw_ota1 {} {
         set y [ota1::row $name $entries $y]
     }
     ota1::cap_row $y
+
+    # n-wells of the same net in paired rows joined over the channels between them
+    foreach {lower upper} $ota1::shared_wells {
+        dict for {net well} [dict get $ota1::wells $lower] {
+            lassign $well x1 y1 x2 y2
+            lassign [dict get $ota1::wells $upper $net] u1 v1 u2 v2
+            rect nwell [expr {max($x1, $u1)}] $y2 [expr {min($x2, $u2)}] $v1
+        }
+    }
 
     # every finger of every device placed exactly once
     foreach {name type w l ng drain gate source bulk} $ota1::devices {
