@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png gain-check
+.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring gain-check
 
 all: test
 
@@ -47,7 +47,7 @@ loop-stop:
 	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
 # every configuration, then the open items; the drawn cells and their rule checks come first
-test: gain-check layout layout-rules-test layout-rules
+test: gain-check layout layout-rules-test layout-rules layout-wiring
 	@mkdir -p $(LOG)
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
@@ -80,7 +80,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := loris_int1_sc loris_ota1 loris_int1
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) build/layout/loris_int1.lvs.spice
 
 # one Magic run draws every cell; Magic leaves layers off the rppd resistors, so we add them
 $(LAYOUT_GDS) &: layout/loris_int1.tcl layout/loris_ota1.tcl layout/mend_rppd.py
@@ -91,6 +91,19 @@ $(LAYOUT_GDS) &: layout/loris_int1.tcl layout/loris_ota1.tcl layout/mend_rppd.py
 	  grep -q "^$$cell: " build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }; \
 	done
 	@for gds in $(LAYOUT_GDS); do $(PYTHON) layout/mend_rppd.py $$gds || exit 1; done
+
+# LVS compares the drawn loris_int1 with its schematic less the wiring capacitors, which stand in
+# for the extraction in the benches
+build/layout/loris_int1.lvs.spice: cells/loris_int1.spice
+	@mkdir -p build/layout
+	grep -v '^cw_' $< > $@
+
+# loris_int1's wiring capacitors against its extraction less its leaves
+layout-wiring: layout
+	@$(SIGNOFF) extract signoff/loris_int1.toml $(LAYOUT_CELLS) > build/layout/extract.log 2>&1 \
+	  || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/parent_wiring.py cells/loris_int1.spice \
+	  $(foreach cell,loris_int1 loris_int1_sc loris_ota1,build/extracted/$(cell).spice)
 
 # LU.b and wide-metal spacing, measured by our own script on the drawn cells
 layout-rules: $(LAYOUT_GDS)
