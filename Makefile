@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring gain-check
+.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check
 
 all: test
 
@@ -47,7 +47,7 @@ loop-stop:
 	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
 # every configuration, then the open items; the drawn cells and their rule checks come first
-test: gain-check layout layout-rules-test layout-rules layout-wiring
+test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring
 	@mkdir -p $(LOG)
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
@@ -104,6 +104,23 @@ layout-wiring: layout
 	  || { cat build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/parent_wiring.py cells/loris_int1.spice \
 	  $(foreach cell,loris_int1 loris_int1_sc loris_ota1,build/extracted/$(cell).spice)
+
+# the same comparison on small cases; a case named *_pass must pass and *_fail must fail
+WIRING_CASES := tests/cases/parent_wiring
+
+layout-wiring-test:
+	@total=0; wrong=0; \
+	for schematic in $(WIRING_CASES)/*_pass.spice $(WIRING_CASES)/*_fail.spice; do \
+	  name=$$(basename $$schematic .spice); total=$$((total + 1)); \
+	  $(PYTHON) layout/parent_wiring.py $$schematic \
+	    $(foreach cell,parent child_a child_b,$(WIRING_CASES)/$(cell).spice) > /dev/null 2>&1; status=$$?; \
+	  case "$$name:$$status" in \
+	    *_pass:0|*_fail:1) echo "ok     $$name" ;; \
+	    *) echo "WRONG  $$name (exit $$status)"; wrong=$$((wrong + 1)) ;; \
+	  esac; \
+	done; \
+	echo "parent wiring cases: $$total run, $$wrong wrong"; \
+	test $$total -gt 0 -a $$wrong -eq 0
 
 # LU.b and wide-metal spacing, measured by our own script on the drawn cells
 layout-rules: $(LAYOUT_GDS)

@@ -113,6 +113,7 @@ namespace eval ota1 {
         res1     {| XRW1 |}
         res2     {| XRW2 |}
     }
+
     # consecutive rows whose n-wells are one well
     variable shared_wells {quad1 quad2 loads1 loads2}
 
@@ -150,7 +151,7 @@ proc ota1::resistor {name} {
     return [lrange $resistors [expr {$at + 1}] [expr {$at + 4}]]
 }
 
-# one more tap of a net in a channel; tracks are kept in order of first use
+# one more tap of a net in a channel
 proc ota1::tap {channel net x} {
     variable taps
     set xs {}
