@@ -216,9 +216,10 @@ proc ota1::parts {entries} {
             lappend parts [list gap [lindex $entries $index]]
             incr index
         } elseif {$entry eq "dummy"} {
+            lassign [device XMINP] type w l
             set instance dummy_[incr part]
-            set size [generate $instance sg13_lv_pmos w 1.625 l 9 nf 2 m 1 guard 0 topc 0 botc 1]
-            lappend parts [list mos $instance {*}$size [list sg13_lv_pmos 1.625 9 2 VDD VDD VDD VDD]]
+            set size [generate $instance $type w $w l $l nf 2 m 1 guard 0 topc 0 botc 1]
+            lappend parts [list mos $instance {*}$size [list $type $w $l 2 VDD VDD VDD VDD]]
         } elseif {[string match XR* $entry]} {
             lassign [resistor $entry] w l a b
             set instance ${entry}
