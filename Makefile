@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png gain-check
+.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check
 
 all: test
 
@@ -47,7 +47,7 @@ loop-stop:
 	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
 # every configuration, then the open items; the drawn cells and their rule checks come first
-test: gain-check layout layout-rules-test layout-rules
+test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring
 	@mkdir -p $(LOG)
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
@@ -79,19 +79,54 @@ MAGIC ?= magic
 KLAYOUT ?= klayout
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := build/layout/loris_int1_sc.gds
+LAYOUT_CELLS := loris_int1_sc loris_ota1 loris_int1
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) build/layout/loris_int1.lvs.spice
 
-$(LAYOUT_GDS): layout/loris_int1.tcl
-	@mkdir -p build/layout && rm -f $@
+# one Magic run draws every cell; Magic leaves layers off the rppd resistors, so we add them
+$(LAYOUT_GDS) &: layout/loris_int1.tcl layout/loris_ota1.tcl layout/mend_rppd.py
+	@mkdir -p build/layout && rm -f $(LAYOUT_GDS)
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/loris_int1.tcl > magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }
-	@grep -q "^loris_int1_sc: " build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  grep -q "^$$cell: " build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }; \
+	done
+	@for gds in $(LAYOUT_GDS); do $(PYTHON) layout/mend_rppd.py $$gds || exit 1; done
+
+# LVS compares the drawn loris_int1 with its schematic less the wiring capacitors, which stand in
+# for the extraction in the benches
+build/layout/loris_int1.lvs.spice: cells/loris_int1.spice
+	@mkdir -p build/layout
+	grep -v '^cw_' $< > $@
+
+# loris_int1's wiring capacitors against its extraction less its leaves
+layout-wiring: layout
+	@$(SIGNOFF) extract signoff/loris_int1.toml $(LAYOUT_CELLS) > build/layout/extract.log 2>&1 \
+	  || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/parent_wiring.py cells/loris_int1.spice \
+	  $(foreach cell,loris_int1 loris_int1_sc loris_ota1,build/extracted/$(cell).spice)
+
+# the same comparison on small cases; a case named *_pass must pass and *_fail must fail
+WIRING_CASES := tests/cases/parent_wiring
+
+layout-wiring-test:
+	@total=0; wrong=0; \
+	for schematic in $(WIRING_CASES)/*_pass.spice $(WIRING_CASES)/*_fail.spice; do \
+	  name=$$(basename $$schematic .spice); total=$$((total + 1)); \
+	  $(PYTHON) layout/parent_wiring.py $$schematic \
+	    $(foreach cell,parent child_a child_b,$(WIRING_CASES)/$(cell).spice) > /dev/null 2>&1; status=$$?; \
+	  case "$$name:$$status" in \
+	    *_pass:0|*_fail:1) echo "ok     $$name" ;; \
+	    *) echo "WRONG  $$name (exit $$status)"; wrong=$$((wrong + 1)) ;; \
+	  esac; \
+	done; \
+	echo "parent wiring cases: $$total run, $$wrong wrong"; \
+	test $$total -gt 0 -a $$wrong -eq 0
 
 # LU.b and wide-metal spacing, measured by our own script on the drawn cells
 layout-rules: $(LAYOUT_GDS)
-	$(PYTHON) layout/check_rules.py $(LAYOUT_GDS)
+	@for gds in $(LAYOUT_GDS); do $(PYTHON) layout/check_rules.py $$gds || exit 1; done
 
 # the same script on small drawn cases; a case named *_pass must pass and *_fail must fail
 RULE_CASES := build/layout_rules
@@ -111,9 +146,11 @@ layout-rules-test:
 	echo "layout rule cases: $$total run, $$wrong wrong"; \
 	test $$total -gt 0 -a $$wrong -eq 0
 
-# picture of the drawn network for the README
+# pictures of the drawn cells for the README
 layout-png: $(LAYOUT_GDS)
-	$(KLAYOUT) -zz -rd gds=$(LAYOUT_GDS) -rd png=doc/loris_int1_sc.png -r layout/snapshot.py
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(KLAYOUT) -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png -r layout/snapshot.py || exit 1; \
+	done
 
 lock:
 	$(SIGNOFF) lock
