@@ -56,24 +56,79 @@ xcs2n outn 0 cap_cmim w=12.8u l=12.8u
 cwyp outp 0 12f
 cwyn outn 0 12f
 
+
+* bias copies for the headroom readings
+* One finger of each main device, biased by sources at the real device's terminal voltages, gives
+* its vdsat by a name that the schematic and the extracted OTA share (the extraction numbers every
+* finger). The copies carry no mismatch (mm_ok=0), so a sample's own threshold shift of that finger
+* is not in its reading; the node voltages are the real ones.
+bcp_msfp_d cp_msfp_d 0 v=v(xdut.fp)
+bcp_msfp_g cp_msfp_g 0 v=v(xdut.twin)
+xcp_msfp cp_msfp_d cp_msfp_g 0 0 sg13_lv_nmos w=3u l=4u ng=1 mm_ok=0
+bcp_msfn_d cp_msfn_d 0 v=v(xdut.fn)
+bcp_msfn_g cp_msfn_g 0 v=v(xdut.twin)
+xcp_msfn cp_msfn_d cp_msfn_g 0 0 sg13_lv_nmos w=3u l=4u ng=1 mm_ok=0
+bcp_msxp_d cp_msxp_d 0 v=v(xdut.fp)
+bcp_msxp_g cp_msxp_g 0 v=v(xdut.fixed)
+xcp_msxp cp_msxp_d cp_msxp_g 0 0 sg13_lv_nmos w=9u l=12u ng=1 mm_ok=0
+bcp_msxn_d cp_msxn_d 0 v=v(xdut.fn)
+bcp_msxn_g cp_msxn_g 0 v=v(xdut.fixed)
+xcp_msxn cp_msxn_d cp_msxn_g 0 0 sg13_lv_nmos w=9u l=12u ng=1 mm_ok=0
+bcp_mcp_d cp_mcp_d 0 v=v(xdut.o1p)
+bcp_mcp_g cp_mcp_g 0 v=v(xdut.vcn)
+bcp_mcp_s cp_mcp_s 0 v=v(xdut.fp)
+xcp_mcp cp_mcp_d cp_mcp_g cp_mcp_s 0 sg13_lv_nmos w=7.5u l=2.5u ng=1 mm_ok=0
+bcp_mcn_d cp_mcn_d 0 v=v(xdut.o1n)
+bcp_mcn_g cp_mcn_g 0 v=v(xdut.vcn)
+bcp_mcn_s cp_mcn_s 0 v=v(xdut.fn)
+xcp_mcn cp_mcn_d cp_mcn_g cp_mcn_s 0 sg13_lv_nmos w=7.5u l=2.5u ng=1 mm_ok=0
+bcp_m2p_d cp_m2p_d 0 v=v(outp)
+bcp_m2p_g cp_m2p_g 0 v=v(xdut.o1p)
+xcp_m2p cp_m2p_d cp_m2p_g 0 0 sg13_hv_nmos w=12u l=1u ng=1 mm_ok=0
+bcp_m2n_d cp_m2n_d 0 v=v(outn)
+bcp_m2n_g cp_m2n_g 0 v=v(xdut.o1n)
+xcp_m2n cp_m2n_d cp_m2n_g 0 0 sg13_hv_nmos w=12u l=1u ng=1 mm_ok=0
+bcp_minp_d cp_minp_d 0 v=v(xdut.fp)
+bcp_minp_g cp_minp_g 0 v=v(sn)
+xcp_minp cp_minp_d cp_minp_g vdd vdd sg13_lv_pmos w=1.625u l=9u ng=1 mm_ok=0
+bcp_minn_d cp_minn_d 0 v=v(xdut.fn)
+bcp_minn_g cp_minn_g 0 v=v(sp)
+xcp_minn cp_minn_d cp_minn_g vdd vdd sg13_lv_pmos w=1.625u l=9u ng=1 mm_ok=0
+bcp_ml1p_d cp_ml1p_d 0 v=v(xdut.o1p)
+bcp_ml1p_g cp_ml1p_g 0 v=v(xdut.pb1)
+bcp_ml1p_b cp_ml1p_b 0 v=v(xdut.well1)
+xcp_ml1p cp_ml1p_d cp_ml1p_g vdd cp_ml1p_b sg13_lv_pmos w=9.375u l=12u ng=1 mm_ok=0
+bcp_ml1n_d cp_ml1n_d 0 v=v(xdut.o1n)
+bcp_ml1n_g cp_ml1n_g 0 v=v(xdut.pb1)
+bcp_ml1n_b cp_ml1n_b 0 v=v(xdut.well1)
+xcp_ml1n cp_ml1n_d cp_ml1n_g vdd cp_ml1n_b sg13_lv_pmos w=9.375u l=12u ng=1 mm_ok=0
+bcp_ml2p_d cp_ml2p_d 0 v=v(outp)
+bcp_ml2p_g cp_ml2p_g 0 v=v(xdut.pd2)
+bcp_ml2p_b cp_ml2p_b 0 v=v(xdut.well2)
+xcp_ml2p cp_ml2p_d cp_ml2p_g vdd cp_ml2p_b sg13_lv_pmos w=3.24u l=1.5u ng=1 mm_ok=0
+bcp_ml2n_d cp_ml2n_d 0 v=v(outn)
+bcp_ml2n_g cp_ml2n_g 0 v=v(xdut.pd2)
+bcp_ml2n_b cp_ml2n_b 0 v=v(xdut.well2)
+xcp_ml2n cp_ml2n_d cp_ml2n_g vdd cp_ml2n_b sg13_lv_pmos w=3.24u l=1.5u ng=1 mm_ok=0
+
 .control
 set num_threads=1
 let tclk = 976.5625n
 save vdd vcm outp outn sp sn xdut.o1p xdut.o1n xdut.lvl1 xdut.well1 xdut.well2 xdut.fp xdut.fn xdut.twin xdut.pbd xdut.fold
-save @n.xdut.xmsfp.nsg13_lv_nmos[vds] @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
-save @n.xdut.xmsfn.nsg13_lv_nmos[vds] @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
-save @n.xdut.xmsxp.nsg13_lv_nmos[vds] @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
-save @n.xdut.xmsxn.nsg13_lv_nmos[vds] @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcp.nsg13_lv_nmos[vds] @n.xdut.xmcp.nsg13_lv_nmos[vdss]
-save @n.xdut.xmcn.nsg13_lv_nmos[vds] @n.xdut.xmcn.nsg13_lv_nmos[vdss]
-save @n.xdut.xm2p.nsg13_hv_nmos[vds] @n.xdut.xm2p.nsg13_hv_nmos[vdss]
-save @n.xdut.xm2n.nsg13_hv_nmos[vds] @n.xdut.xm2n.nsg13_hv_nmos[vdss]
-save @n.xdut.xminp.nsg13_lv_pmos[vds] @n.xdut.xminp.nsg13_lv_pmos[vdss]
-save @n.xdut.xminn.nsg13_lv_pmos[vds] @n.xdut.xminn.nsg13_lv_pmos[vdss]
-save @n.xdut.xml1p.nsg13_lv_pmos[vds] @n.xdut.xml1p.nsg13_lv_pmos[vdss]
-save @n.xdut.xml1n.nsg13_lv_pmos[vds] @n.xdut.xml1n.nsg13_lv_pmos[vdss]
-save @n.xdut.xml2p.nsg13_lv_pmos[vds] @n.xdut.xml2p.nsg13_lv_pmos[vdss]
-save @n.xdut.xml2n.nsg13_lv_pmos[vds] @n.xdut.xml2n.nsg13_lv_pmos[vdss]
+save @n.xcp_msfp.nsg13_lv_nmos[vds] @n.xcp_msfp.nsg13_lv_nmos[vdss]
+save @n.xcp_msfn.nsg13_lv_nmos[vds] @n.xcp_msfn.nsg13_lv_nmos[vdss]
+save @n.xcp_msxp.nsg13_lv_nmos[vds] @n.xcp_msxp.nsg13_lv_nmos[vdss]
+save @n.xcp_msxn.nsg13_lv_nmos[vds] @n.xcp_msxn.nsg13_lv_nmos[vdss]
+save @n.xcp_mcp.nsg13_lv_nmos[vds] @n.xcp_mcp.nsg13_lv_nmos[vdss]
+save @n.xcp_mcn.nsg13_lv_nmos[vds] @n.xcp_mcn.nsg13_lv_nmos[vdss]
+save @n.xcp_m2p.nsg13_hv_nmos[vds] @n.xcp_m2p.nsg13_hv_nmos[vdss]
+save @n.xcp_m2n.nsg13_hv_nmos[vds] @n.xcp_m2n.nsg13_hv_nmos[vdss]
+save @n.xcp_minp.nsg13_lv_pmos[vds] @n.xcp_minp.nsg13_lv_pmos[vdss]
+save @n.xcp_minn.nsg13_lv_pmos[vds] @n.xcp_minn.nsg13_lv_pmos[vdss]
+save @n.xcp_ml1p.nsg13_lv_pmos[vds] @n.xcp_ml1p.nsg13_lv_pmos[vdss]
+save @n.xcp_ml1n.nsg13_lv_pmos[vds] @n.xcp_ml1n.nsg13_lv_pmos[vdss]
+save @n.xcp_ml2p.nsg13_lv_pmos[vds] @n.xcp_ml2p.nsg13_lv_pmos[vdss]
+save @n.xcp_ml2n.nsg13_lv_pmos[vds] @n.xcp_ml2n.nsg13_lv_pmos[vdss]
 tran 2n 157u
 linearize
 
@@ -123,7 +178,7 @@ echo "replica_cascode_mv = $&replica_cascode_mv"
 * headroom, vds - vdsat, of every main device of both stages at exactly +0.3 V and -0.3 V
 let margin_pos_v = 1
 let margin_neg_v = 1
-let m = @n.xdut.xmsfp.nsg13_lv_nmos[vds] - @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
+let m = @n.xcp_msfp.nsg13_lv_nmos[vds] - @n.xcp_msfp.nsg13_lv_nmos[vdss]
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xmsfp $&mp $&mn"
@@ -133,7 +188,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = @n.xdut.xmsfn.nsg13_lv_nmos[vds] - @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
+let m = @n.xcp_msfn.nsg13_lv_nmos[vds] - @n.xcp_msfn.nsg13_lv_nmos[vdss]
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xmsfn $&mp $&mn"
@@ -143,7 +198,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = @n.xdut.xmsxp.nsg13_lv_nmos[vds] - @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
+let m = @n.xcp_msxp.nsg13_lv_nmos[vds] - @n.xcp_msxp.nsg13_lv_nmos[vdss]
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xmsxp $&mp $&mn"
@@ -153,7 +208,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = @n.xdut.xmsxn.nsg13_lv_nmos[vds] - @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
+let m = @n.xcp_msxn.nsg13_lv_nmos[vds] - @n.xcp_msxn.nsg13_lv_nmos[vdss]
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xmsxn $&mp $&mn"
@@ -163,7 +218,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = @n.xdut.xmcp.nsg13_lv_nmos[vds] - @n.xdut.xmcp.nsg13_lv_nmos[vdss]
+let m = @n.xcp_mcp.nsg13_lv_nmos[vds] - @n.xcp_mcp.nsg13_lv_nmos[vdss]
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xmcp $&mp $&mn"
@@ -173,7 +228,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = @n.xdut.xmcn.nsg13_lv_nmos[vds] - @n.xdut.xmcn.nsg13_lv_nmos[vdss]
+let m = @n.xcp_mcn.nsg13_lv_nmos[vds] - @n.xcp_mcn.nsg13_lv_nmos[vdss]
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xmcn $&mp $&mn"
@@ -183,7 +238,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = @n.xdut.xm2p.nsg13_hv_nmos[vds] - @n.xdut.xm2p.nsg13_hv_nmos[vdss]
+let m = @n.xcp_m2p.nsg13_hv_nmos[vds] - @n.xcp_m2p.nsg13_hv_nmos[vdss]
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xm2p $&mp $&mn"
@@ -193,7 +248,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = @n.xdut.xm2n.nsg13_hv_nmos[vds] - @n.xdut.xm2n.nsg13_hv_nmos[vdss]
+let m = @n.xcp_m2n.nsg13_hv_nmos[vds] - @n.xcp_m2n.nsg13_hv_nmos[vdss]
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xm2n $&mp $&mn"
@@ -203,7 +258,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = abs(@n.xdut.xminp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xminp.nsg13_lv_pmos[vdss])
+let m = abs(@n.xcp_minp.nsg13_lv_pmos[vds]) - abs(@n.xcp_minp.nsg13_lv_pmos[vdss])
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xminp $&mp $&mn"
@@ -213,7 +268,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = abs(@n.xdut.xminn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xminn.nsg13_lv_pmos[vdss])
+let m = abs(@n.xcp_minn.nsg13_lv_pmos[vds]) - abs(@n.xcp_minn.nsg13_lv_pmos[vdss])
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xminn $&mp $&mn"
@@ -223,7 +278,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = abs(@n.xdut.xml1p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1p.nsg13_lv_pmos[vdss])
+let m = abs(@n.xcp_ml1p.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml1p.nsg13_lv_pmos[vdss])
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xml1p $&mp $&mn"
@@ -233,7 +288,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = abs(@n.xdut.xml1n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1n.nsg13_lv_pmos[vdss])
+let m = abs(@n.xcp_ml1n.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml1n.nsg13_lv_pmos[vdss])
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xml1n $&mp $&mn"
@@ -243,7 +298,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = abs(@n.xdut.xml2p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2p.nsg13_lv_pmos[vdss])
+let m = abs(@n.xcp_ml2p.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml2p.nsg13_lv_pmos[vdss])
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xml2p $&mp $&mn"
@@ -253,7 +308,7 @@ end
 if mn < margin_neg_v
   let margin_neg_v = mn
 end
-let m = abs(@n.xdut.xml2n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2n.nsg13_lv_pmos[vdss])
+let m = abs(@n.xcp_ml2n.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml2n.nsg13_lv_pmos[vdss])
 let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
 let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
 echo "margin xml2n $&mp $&mn"

@@ -23,12 +23,12 @@ namespace eval ota1 {
         XML2P  sg13_lv_pmos    3.24   1.5  8   OUTP  PD2   VDD    WELL2
         XM2N   sg13_hv_nmos    12     1    16  OUTN  O1N   VSS    VSS
         XML2N  sg13_lv_pmos    3.24   1.5  8   OUTN  PD2   VDD    WELL2
-        XMT2P  sg13_hv_nmos    12     1    4   T2P   O1P   VSS    VSS
-        XMT2CP sg13_lv_nmos    2      1    4   PD2   VC2   T2P    VSS
-        XMT2N  sg13_hv_nmos    12     1    4   T2N   O1N   VSS    VSS
-        XMT2CN sg13_lv_nmos    2      1    4   PD2   VC2   T2N    VSS
-        XMD2P  sg13_lv_pmos    1.56   1.5  4   PD2   PD2   VDD    WREF2
-        XMD2N  sg13_lv_pmos    1.56   1.5  4   PD2   PD2   VDD    WREF2
+        XMT2P  sg13_hv_nmos    12     1    8   T2P   O1P   VSS    VSS
+        XMT2CP sg13_lv_nmos    2      1    8   PD2   VC2   T2P    VSS
+        XMT2N  sg13_hv_nmos    12     1    8   T2N   O1N   VSS    VSS
+        XMT2CN sg13_lv_nmos    2      1    8   PD2   VC2   T2N    VSS
+        XMD2P  sg13_lv_pmos    1.56   1.5  8   PD2   PD2   VDD    WREF2
+        XMD2N  sg13_lv_pmos    1.56   1.5  8   PD2   PD2   VDD    WREF2
         XMR1   sg13_lv_pmos    1.625  9    2   FIXED VCM   VDD    VDD
         XMFXD  sg13_lv_nmos    9      12   2   FIXED FIXED VSS    VSS
         XMPBM  sg13_lv_nmos    9      12   4   PBD   FIXED VSS    VSS
