@@ -6,16 +6,18 @@ vcm vcm 0 {vcm}
 xbias vdd 0 ibn ibn2 ready loris_bias
 rb2 ibn2 0 300k
 
-* non-overlapping phases through 100 ohm, 1 ns edges; the dc values pick the network for .op and .ac
+* non-overlapping phases through 100 ohm, 1 ns edges
+* The dc values are the time-zero state, reset asserted and both phases off, so the transient
+* starts from an operating point that the reset switches define. The fixture sets phase 2 later.
 vp1 p1s 0 dc 0 pulse(0 {vdd} 10n 1n 1n 468n 976.5625n)
 rp1 p1s p1 100
 vp1b p1bs 0 dc {vdd} pulse({vdd} 0 10n 1n 1n 468n 976.5625n)
 rp1b p1bs p1b 100
-vp2 p2s 0 dc {vdd} pulse(0 {vdd} 498n 1n 1n 468n 976.5625n)
+vp2 p2s 0 dc 0 pulse(0 {vdd} 498n 1n 1n 468n 976.5625n)
 rp2 p2s p2 100
-vrst rsts 0 dc 0 pwl(0 {vdd} 4u {vdd} 4.001u 0)
+vrst rsts 0 dc {vdd} pwl(0 {vdd} 4u {vdd} 4.001u 0)
 rrst rsts rst 100
-vrstb rstbs 0 dc {vdd} pwl(0 0 4u 0 4.001u {vdd})
+vrstb rstbs 0 dc 0 pwl(0 0 4u 0 4.001u {vdd})
 rrstb rstbs rstb 100
 
 * integrator network with no input: Cs1 top plates on VCM in phase 1 and on the summing nodes in
@@ -26,6 +28,9 @@ xs1p tp p1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xs1n tn p1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2p tp p2 sp 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2n tn p2 sn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Both switches of each top plate are off at time zero, so only leakage would place it and the
+* first operating point fails. The plates start at VCM instead.
+.ic v(tp)={vcm} v(tn)={vcm}
 xcip sp yp cap_cmim w=57.5u l=57.5u
 xcin sn yn cap_cmim w=57.5u l=57.5u
 cwsp sp 0 8f
@@ -109,28 +114,8 @@ let a_sp = mean(v(sp)[i1,i2])
 let a_sn = mean(v(sn)[i1,i2])
 let a_w1 = mean(v(xdut.well1)[i1,i2])
 let a_w2 = mean(v(xdut.well2)[i1,i2])
-let d = a_o1p - a_w1
-alter vfw1p dc = d
-let d = a_o1n - a_w1
-alter vfw1n dc = d
-let d = a_outp - a_w2
-alter vfw2p dc = d
-let d = a_outn - a_w2
-alter vfw2n dc = d
-let d = a_outp - a_sp
-alter vfsp dc = d
-let d = a_outn - a_sn
-alter vfsn dc = d
-alter vhsp dc = a_sp
-alter vhsn dc = a_sn
-alter rfw1p = 1e8
-alter rfw1n = 1e8
-alter rfw2p = 1e8
-alter rfw2n = 1e8
-alter rfsp = 1e8
-alter rfsn = 1e8
-alter rhsp = 1e12
-alter rhsn = 1e12
+set sum_hold = 1e12
+.include benches/op_fixture.inc
 
 * phase 1 network (Cs1 on VCM)
 alter vp1 dc = $vsup

@@ -8,16 +8,18 @@ vcm vcm 0 {vcm}
 xbias vdd 0 ibn1 ibn ready loris_bias
 rb1 ibn1 0 150k
 
-* non-overlapping phases through 100 ohm, 1 ns edges; the dc values are the phase-2 state for .op and .ac
+* non-overlapping phases through 100 ohm, 1 ns edges
+* The dc values are the time-zero state, reset asserted and both phases off, so the transient
+* starts from an operating point that the reset switches define. The fixture sets phase 2 later.
 vp1 p1s 0 dc 0 pulse(0 {vdd} 10n 1n 1n 468n {tclk})
 rp1 p1s p1 100
 vp1b p1bs 0 dc {vdd} pulse({vdd} 0 10n 1n 1n 468n {tclk})
 rp1b p1bs p1b 100
-vp2 p2s 0 dc {vdd} pulse(0 {vdd} 498n 1n 1n 468n {tclk})
+vp2 p2s 0 dc 0 pulse(0 {vdd} 498n 1n 1n 468n {tclk})
 rp2 p2s p2 100
-vrst rsts 0 dc 0 pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
+vrst rsts 0 dc {vdd} pwl(0 {vdd} {trst} {vdd} {trst+1n} 0)
 rrst rsts rst 100
-vrstb rstbs 0 dc {vdd} pwl(0 0 {trst} 0 {trst+1n} {vdd})
+vrstb rstbs 0 dc 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrstb rstbs rstb 100
 
 * integrator 2 network with no input: Cs2 0.25 pF and Cd2 0.1 pF top plates on VCM in phase 1 and
@@ -30,6 +32,9 @@ xs1p tp p1 vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xs1n tn p1 vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs2p tp p2 sp 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs2n tn p2 sn 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Both switches of each top plate are off at time zero, so only leakage would place it and the
+* first operating point fails. The plates start at VCM instead.
+.ic v(tp)={vcm} v(tn)={vcm}
 xcip sp yp cap_cmim w=18.2u l=18.2u
 xcin sn yn cap_cmim w=18.2u l=18.2u
 cwsp sp 0 8f
@@ -89,43 +94,9 @@ let a_sp = mean(v(sp)[i1,i2])
 let a_sn = mean(v(sn)[i1,i2])
 let a_w1 = mean(v(xdut.well1)[i1,i2])
 let a_w2 = mean(v(xdut.well2)[i1,i2])
-let t_o1cm = (a_o1p + a_o1n) / 2
-let t_outcm = (a_outp + a_outn) / 2
-let t_sum = (a_sp + a_sn) / 2
-set t_o1cm = "$&t_o1cm"
-set t_outcm = "$&t_outcm"
-set t_sum = "$&t_sum"
-set t_w1 = "$&a_w1"
-
-let d = a_o1p - a_w1
-alter vfw1p dc = d
-let d = a_o1n - a_w1
-alter vfw1n dc = d
-let d = a_outp - a_w2
-alter vfw2p dc = d
-let d = a_outn - a_w2
-alter vfw2n dc = d
-let d = a_outp - a_sp
-alter vfsp dc = d
-let d = a_outn - a_sn
-alter vfsn dc = d
-alter rfw1p = 1e8
-alter rfw1n = 1e8
-alter rfw2p = 1e8
-alter rfw2n = 1e8
-alter vhsp dc = a_sp
-alter vhsn dc = a_sn
-alter rfsp = 1e8
-alter rfsn = 1e8
-alter rhsp = 1e6
-alter rhsn = 1e6
-
-op
-let o1cm = (v(xdut.o1p) + v(xdut.o1n)) / 2
-let outcm = (v(outp) + v(outn)) / 2
-let w1 = v(xdut.well1)
-let sumcm = (v(sp) + v(sn)) / 2
-echo "fixture check, transient against op: stage 1 $t_o1cm $&o1cm, stage 2 $t_outcm $&outcm, well 1 $t_w1 $&w1, summing node $t_sum $&sumcm"
+set vsup = "$&vsupply"
+set sum_hold = 1e6
+.include benches/op_fixture.inc
 
 * phase-2 network
 .include benches/loop_gain.inc
@@ -135,7 +106,6 @@ if found = 1
 end
 
 * phase-1 network: Cs2 and Cd2 off the summing nodes, so the feedback factor is higher
-set vsup = "$&vsupply"
 alter vp1 dc = $vsup
 alter vp1b dc = 0
 alter vp2 dc = 0
