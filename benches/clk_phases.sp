@@ -50,7 +50,9 @@ xdut vdd vss clk inp inn vrefp vrefn vcm rst_n test sel1 sel0 bs loris_top
 
 .control
 save clk xdut.p1 xdut.p2 xdut.p1d xdut.p2d xdut.sin xdut.th xdut.tl xdut.ts xdut.dp xdut.dn
-tran 0.1n $&tstop 0 0.5n
+* The supply starts at 0 V while the references and tester lines are already driven, so the chip
+* has no operating point there. We start every node discharged instead (uic).
+tran 0.1n $&tstop 0 0.5n uic
 let nend = length(time)
 if time[nend - 1] < tstop - 1n
   echo "clk_phases: transient ended early"

@@ -82,7 +82,9 @@ cw_bs bs vss 10f
 
 .control
 save clk p2 y1p y1n
-tran 1n $&tstop 0 1n
+* The supply starts at 0 V while the references and tester lines are already driven, so the chip
+* has no operating point there. We start every node discharged instead (uic).
+tran 1n $&tstop 0 1n uic
 
 let ydiff = v(y1p) - v(y1n)
 let vhalf = vdd/2

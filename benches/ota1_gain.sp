@@ -42,6 +42,9 @@ xs1p tp p1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xs1n tn p1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2p tp p2 sp 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs2n tn p2 sn 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Every Cs1 plate switch is off at time zero, so only leakage would place the plates and the
+* first operating point fails. The plates start at VCM instead.
+.ic v(bp)={vcm} v(bn)={vcm} v(tp)={vcm} v(tn)={vcm}
 xcip sp outp cap_cmim w=57.5u l=57.5u
 xcin sn outn cap_cmim w=57.5u l=57.5u
 cwsp sp 0 8f

@@ -93,7 +93,9 @@ cw_tapl tapl vss 15f
 
 .control
 save p1 xsc.b1p xsc.b1n
-tran 1n $&tstop 0 1n
+* The supply starts at 0 V while the references and tester lines are already driven, so the chip
+* has no operating point there. We start every node discharged instead (uic).
+tran 1n $&tstop 0 1n uic
 
 * expected taps, from the references
 let taph = vrefn + 0.75*(vrefp - vrefn)
