@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png gain-check
+.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png gain-check crossings
 
 all: test
 
@@ -112,6 +112,18 @@ layout-rules-test:
 # picture of the drawn network for the README
 layout-png: $(LAYOUT_GDS)
 	$(KLAYOUT) -zz -rd gds=$(LAYOUT_GDS) -rd png=doc/loris_int1_sc.png -r layout/snapshot.py
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+# ss_cold is itself the slow, cold, low-supply crossing; the other three corners come from the
+# crossings configuration, which CI does not run. Rows that miss make the target fail.
+CROSSING_CORNERS := ss_cold,ff_low_hot,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := bias_start clk_phases comparator ota1_gain ota2_loop int1_settle sel_decode
+CROSSING_JOBS ?= 2
+crossings: $(LAYOUT_GDS)
+	@mkdir -p build/crossings
+	@$(SIGNOFF) sim signoff/crossings/loris_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings/run > build/crossings/sim.log 2>&1; \
+	status=$$?; cat build/crossings/sim.log; exit $$status
 
 lock:
 	$(SIGNOFF) lock
