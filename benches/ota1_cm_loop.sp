@@ -58,9 +58,10 @@ iinjn 0 outn dc 0 ac 0
 
 * bench fixture for .op and .ac, open (1e15 ohm) during the transient. The wells take the
 * detector's dc law (well minus stage output as the transient left it) through 100 Mohm. The
-* summing nodes are held at their transient values through 1 Tohm, which gives the operating point
-* a dc path and leaves the loop gain above 10 kHz as the circuit's own,
-* with 100 Mohm from the outputs closing the dc loop for the differential mode.
+* summing nodes are held at their transient values through 1 Mohm, with 100 Mohm from the outputs
+* closing the dc loop for the differential mode. Each summing-node path has a 1 GH inductor in
+* series, so above 10 kHz the fixture is over 60 Tohm and the loop gain is the circuit's own. A
+* plain 1 Tohm hold lost to the leakage at the summing nodes and left them 0.22 V off at ff_hot.
 vfw1p xdut.o1p fw1p dc 0
 rfw1p fw1p xdut.well1 1e15
 vfw1n xdut.o1n fw1n dc 0
@@ -70,13 +71,17 @@ rfw2p fw2p xdut.well2 1e15
 vfw2n outn fw2n dc 0
 rfw2n fw2n xdut.well2 1e15
 vhsp hsp 0 dc 0
-rhsp hsp sp 1e15
+rhsp hsp lhsp 1e15
+lhsp lhsp sp 1e9
 vhsn hsn 0 dc 0
-rhsn hsn sn 1e15
+rhsn hsn lhsn 1e15
+lhsn lhsn sn 1e9
 vfsp outp fsp dc 0
-rfsp fsp sp 1e15
+rfsp fsp lfsp 1e15
+lfsp lfsp sp 1e9
 vfsn outn fsn dc 0
-rfsn fsn sn 1e15
+rfsn fsn lfsn 1e15
+lfsn lfsn sn 1e9
 
 .control
 set num_threads=1
@@ -114,7 +119,7 @@ let a_sp = mean(v(sp)[i1,i2])
 let a_sn = mean(v(sn)[i1,i2])
 let a_w1 = mean(v(xdut.well1)[i1,i2])
 let a_w2 = mean(v(xdut.well2)[i1,i2])
-set sum_hold = 1e12
+set sum_hold = 1e6
 .include benches/op_fixture.inc
 
 * phase 1 network (Cs1 on VCM)
