@@ -1,5 +1,7 @@
 * int1_settle: integrator 1 settling after a full feedback step
 
+.include cells/loris_int1.spice
+
 .param tclk = 976.5625n
 .param tstart = 1u
 .param trst = {tstart + 8.75*tclk}
@@ -44,9 +46,8 @@ xbias vdd vss ibn1 ibn2 ready loris_bias
 xclk vdd vss clk rst_n ready test sel1 sel0 q qb
 + p1 p1b p1d p2 p2d clkc dp dn sin th tl ts rst rstb bs loris_clkgen
 xref vdd vss vrefp vrefn test taph tapm tapl loris_testref
-xsc vdd vss inp inn vcm vrefp vrefn taph tapm tapl s1p s1n y1p y1n
-+ p1 p1d p2 p2d dp dn sin th tl ts rst loris_int1_sc
-xota vdd vss s1n s1p y1p y1n vcm ibn1 p1 p1b rst rstb loris_ota1
+xint1 vdd vss inp inn vcm vrefp vrefn taph tapm tapl y1p y1n ibn1
++ p1 p1b p1d p2 p2d dp dn sin th tl ts rst rstb loris_int1
 
 * OTA2's own bias diode (XMIB of loris_ota2)
 xibn2 ibn2 ibn2 vss vss sg13_lv_nmos w=0.6u l=10u ng=1 as=0.204e-12 ad=0.204e-12 ps=1.88e-6 pd=1.88e-6
@@ -64,10 +65,6 @@ xs2sp t2p p2 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.6
 xs2sn t2n p2 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-6 pd=2.68e-6
 
 * wiring between the blocks, and the integrator 2 gates the clock lines also drive (estimated)
-cw_s1p s1p vss 8f
-cw_s1n s1n vss 8f
-cw_y1p y1p vss 12f
-cw_y1n y1n vss 12f
 cw_p1 p1 vss 40f
 cw_p1b p1b vss 30f
 cw_p1d p1d vss 30f

@@ -60,8 +60,9 @@ iinjn 0 outn dc 0 ac 0
 * detector's dc law (well minus stage output as the transient left it) through 100 Mohm. The
 * summing nodes are held at their transient values through 1 Mohm, with 100 Mohm from the outputs
 * closing the dc loop for the differential mode. Each summing-node path has a 1 GH inductor in
-* series, so above 10 kHz the fixture is over 60 Tohm and the loop gain is the circuit's own. A
-* plain 1 Tohm hold lost to the leakage at the summing nodes and left them 0.22 V off at ff_hot.
+* series for the analyses, so above 10 kHz the fixture is over 60 Tohm and the loop gain is the
+* circuit's own. A plain 1 Tohm hold lost to the leakage at the summing nodes and left them 0.22 V
+* off at ff_hot.
 vfw1p xdut.o1p fw1p dc 0
 rfw1p fw1p xdut.well1 1e15
 vfw1n xdut.o1n fw1n dc 0
@@ -72,16 +73,16 @@ vfw2n outn fw2n dc 0
 rfw2n fw2n xdut.well2 1e15
 vhsp hsp 0 dc 0
 rhsp hsp lhsp 1e15
-lhsp lhsp sp 1e9
+lhsp lhsp sp 1n
 vhsn hsn 0 dc 0
 rhsn hsn lhsn 1e15
-lhsn lhsn sn 1e9
+lhsn lhsn sn 1n
 vfsp outp fsp dc 0
 rfsp fsp lfsp 1e15
-lfsp lfsp sp 1e9
+lfsp lfsp sp 1n
 vfsn outn fsn dc 0
 rfsn fsn lfsn 1e15
-lfsn lfsn sn 1e9
+lfsn lfsn sn 1n
 
 .control
 set num_threads=1
@@ -120,6 +121,12 @@ let a_sn = mean(v(sn)[i1,i2])
 let a_w1 = mean(v(xdut.well1)[i1,i2])
 let a_w2 = mean(v(xdut.well2)[i1,i2])
 set sum_hold = 1e6
+* The inductors stay at 1 nH through the transient, where 1 GH in series with the open 1e15 ohm
+* stopped the run in its first picoseconds, and take their value only for the analyses.
+alter lhsp = 1e9
+alter lhsn = 1e9
+alter lfsp = 1e9
+alter lfsn = 1e9
 .include benches/op_fixture.inc
 
 * phase 1 network (Cs1 on VCM)

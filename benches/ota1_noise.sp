@@ -124,52 +124,10 @@ set sampled_sum_v2 = "$&sampled_sum_v2"
 noise v(outp, outn) vnin dec 20 20 2k 1
 * the integrated noise is now the current plot
 
-* in-band totals in V^2, referred to the OTA input. A device counts by its flicker term, which carries
-* nearly all of its in-band noise; its own total has a name that let cannot read.
+* in-band total in V^2, referred to the OTA input
+* The extracted OTA names each finger by its place in the layout, so the total is not split by
+* device group here.
 let noise_in_band_v2 = inoise_total
-let noise_pair_v2 = 0
-let part = inoise_total_n.xdut.xminp.nsg13_lv_pmos_flicker
-let noise_pair_v2 = noise_pair_v2 + part
-let part = inoise_total_n.xdut.xminn.nsg13_lv_pmos_flicker
-let noise_pair_v2 = noise_pair_v2 + part
-let noise_twins_v2 = 0
-let part = inoise_total_n.xdut.xmtwp.nsg13_lv_pmos_flicker
-let noise_twins_v2 = noise_twins_v2 + part
-let part = inoise_total_n.xdut.xmtwn.nsg13_lv_pmos_flicker
-let noise_twins_v2 = noise_twins_v2 + part
-let noise_sinks_v2 = 0
-let part = inoise_total_n.xdut.xmsfp.nsg13_lv_nmos_flicker
-let noise_sinks_v2 = noise_sinks_v2 + part
-let part = inoise_total_n.xdut.xmsfn.nsg13_lv_nmos_flicker
-let noise_sinks_v2 = noise_sinks_v2 + part
-let part = inoise_total_n.xdut.xmsxp.nsg13_lv_nmos_flicker
-let noise_sinks_v2 = noise_sinks_v2 + part
-let part = inoise_total_n.xdut.xmsxn.nsg13_lv_nmos_flicker
-let noise_sinks_v2 = noise_sinks_v2 + part
-let part = inoise_total_n.xdut.xmffdp.nsg13_lv_nmos_flicker
-let noise_sinks_v2 = noise_sinks_v2 + part
-let part = inoise_total_n.xdut.xmffdn.nsg13_lv_nmos_flicker
-let noise_sinks_v2 = noise_sinks_v2 + part
-let part = inoise_total_n.xdut.xmfxd.nsg13_lv_nmos_flicker
-let noise_sinks_v2 = noise_sinks_v2 + part
-let noise_loads_v2 = 0
-let part = inoise_total_n.xdut.xml1p.nsg13_lv_pmos_flicker
-let noise_loads_v2 = noise_loads_v2 + part
-let part = inoise_total_n.xdut.xml1n.nsg13_lv_pmos_flicker
-let noise_loads_v2 = noise_loads_v2 + part
-let part = inoise_total_n.xdut.xmpb1.nsg13_lv_pmos_flicker
-let noise_loads_v2 = noise_loads_v2 + part
-let part = inoise_total_n.xdut.xml2p.nsg13_lv_pmos_flicker
-let noise_loads_v2 = noise_loads_v2 + part
-let part = inoise_total_n.xdut.xml2n.nsg13_lv_pmos_flicker
-let noise_loads_v2 = noise_loads_v2 + part
-let part = inoise_total_n.xdut.xmd2p.nsg13_lv_pmos_flicker
-let noise_loads_v2 = noise_loads_v2 + part
-let part = inoise_total_n.xdut.xmd2n.nsg13_lv_pmos_flicker
-let noise_loads_v2 = noise_loads_v2 + part
-let part = inoise_total_n.xdut.xmpbm.nsg13_lv_nmos_flicker
-let noise_loads_v2 = noise_loads_v2 + part
-let noise_other_v2 = noise_in_band_v2 - noise_pair_v2 - noise_twins_v2 - noise_sinks_v2 - noise_loads_v2
 
 * Sampled terms, in band after the decimation by 256: the OTA noise that the end of phase 2
 * samples, and 4kT/C of Cs1.
@@ -178,11 +136,6 @@ let ktc_v2 = 4 * 1.380649e-23 * $tempk / ($cs1_f * 256)
 let noise_total_v2 = noise_in_band_v2 + sampled_thermal_v2 + ktc_v2
 let dr_estimate_db = 10 * log10(0.08 / noise_total_v2)
 echo "noise_in_band_v2 = $&noise_in_band_v2"
-echo "noise_pair_v2 = $&noise_pair_v2"
-echo "noise_twins_v2 = $&noise_twins_v2"
-echo "noise_sinks_v2 = $&noise_sinks_v2"
-echo "noise_loads_v2 = $&noise_loads_v2"
-echo "noise_other_v2 = $&noise_other_v2"
 echo "sampled_sum_v2 = $sampled_sum_v2"
 echo "sampled_thermal_v2 = $&sampled_thermal_v2"
 echo "ktc_v2 = $&ktc_v2"

@@ -40,8 +40,8 @@ XML2N OUTN PD2 VDD WELL2 sg13_lv_pmos w=25.9u l=1.5u ng=8 as=8.806e-12 ad=8.806e
 * compensation
 * Each Miller capacitor returns to the low-impedance fold node, so the feedforward path through it
 * ends in the cascode and no nulling resistor is needed.
-XCCP OUTP FP cap_cmim w=25.8u l=25.8u $ 1.0 pF, about 60 degrees in both phases over the corners
-XCCN OUTN FN cap_cmim w=25.8u l=25.8u $ 1.0 pF
+XCCP OUTP FP cap_cmim w=27.1u l=27.1u $ 1.1 pF, 55 degrees or more in both phases over the corners as drawn
+XCCN OUTN FN cap_cmim w=27.1u l=27.1u $ 1.1 pF
 
 * second-stage feedforward
 XMT2P T2P O1P VSS VSS sg13_hv_nmos w=96u l=1u ng=8 as=32.64e-12 ad=32.64e-12 ps=197.4e-6 pd=197.4e-6 $ eight M2 fingers, the area that 3 sigma of level needs

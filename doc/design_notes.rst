@@ -44,11 +44,13 @@ in its place. The RC stages delay P1D by 2.9 to 5.0 ns over the three corners (c
 Whole-loop tolerance
 --------------------
 
-The loop benches run at reltol 1e-3 against 1e-4 for the block benches. At 1e-4 a loop_test run
-took more than twice as long and stalled at 60.6 us in the same way as above, so no count at 1e-4
-exists to compare with. At 1e-3 loop_normal counts 40, which is the count of an ideal modulator
-for -0.15 V (0.3125 of 128), and loop_test counts 98 against an ideal 96. Both runs took about
-10.7 minutes, just over the 10 minutes aimed at for a whole-loop transient.
+The loop benches first ran at reltol 1e-3 against 1e-4 for the block benches, which halved their
+run time. At 1e-3 the bits were not to be trusted (see the counts below), so the whole loop now
+runs at 1e-4 as well. Over the first 40 us of loop_normal at tt, 25 counted clocks, reltol 1e-3
+flipped the comparator latch between clock edges five times with a 10 ns step limit and ten times
+with 40 ns, while reltol 1e-4 flipped it in none, with a 10 ns or a 50 ns limit (development runs,
+2026-12-26 03:10 to 03:50 UTC). At 1e-4 and 50 ns those 40 us took 11 minutes against about 6 at
+1e-3.
 
 Whole-loop count: a control vector named last
 ---------------------------------------------
@@ -103,7 +105,10 @@ loads, and the well can only take up what that ratio misses through the loads' b
 14 mV sigma over 16 samples at tt, and at a quarter by 7.6 mV (23.0 mV at 3 sigma against 20). At
 half of M2, with the diodes and twin cascodes doubled as well, the 3-sigma figure is 18.1 mV
 (ota1_gain with 16 samples at tt, 2026-12-26 03:00 UTC). The twins add 10 uA and 0.5 pF on each
-first-stage output, which cost about 2 degrees of phase margin at ff_hot in phase 1 (55.8 degrees).
+first-stage output, which cost about 2 degrees of phase margin at ff_hot in phase 1 (55.8 degrees
+on the schematic), and the drawn OTA lost 1.2 more (54.6 degrees). We raised the Miller capacitors
+from 1.0 to 1.1 pF, which gave 58.7 degrees there as drawn (ota1_loop on the extracted OTA,
+2026-12-26 04:30 UTC).
 
 Integrator 2 OTA brought in line with OTA1
 ------------------------------------------
@@ -300,3 +305,78 @@ clocks the register on the wrong edge, and decisions_wrong catches it with three
 The planted NAND latch no longer does any harm: the register reads the latch while the StrongARM
 still drives it, and the comparator bench with that fault gives select_hold 1 and no wrong
 decision, so it stands in signoff/pending as a fault that catches nothing.
+
+The register does not end the disagreement in the simulator. In a later run at reltol 1e-3 the
+register's own output changed state a few ns after a rising CLK edge, half a clock before it was
+clocked, so BS read 1 where the DAC had taken 0. Neither change has a cause in the circuit, and
+both vanish at reltol 1e-4 (whole-loop tolerance above), so we take them for the simulator's: a
+bistable node that a Newton restart can put on either side. The loop benches now run at 1e-4, and
+the counts stand as tool rows until a whole run finishes.
+
+Where the loop stops now
+------------------------
+
+Of eight development runs of loop_normal at tt in this landing (step limits of 20 to 50 ns,
+cshunt of 0, 0.5 and 1 fF, reltol 1e-3 and 1e-4), six stopped 7 ns after a falling CLK edge, where
+P1D falls and the StrongARM resets, and two within 12 ns after a rising edge, where phase 2 ends.
+loop_test stopped 16 ns after a rising edge, where the comparator starts to evaluate. Every stop
+names node inp. The comparator's regeneration is the fastest event in the loop, and it is where we
+would look first for a remedy in the circuit.
+
+Operating points found only by the transient fallback
+-----------------------------------------------------
+
+Eight block benches reached their first operating point only after gmin and source stepping had
+failed, through ngspice's transient fallback, so nothing said the run started in a state the
+circuit can be in. The AC and noise benches gave their clock sources the phase-2 dc values that
+the later analyses need, with the reset released, and in that state the summing nodes, the wells
+and the detector capacitors have no dc path. The sources now carry their time-zero values (reset
+asserted, both phases off), so the OTA's reset switches hold those nodes, and the fixture sets
+phase 2 before the analyses. Both switches of each Cs1 top plate are off in that state, and that
+alone made the operating point fail at tt and ss_cold, so .ic starts the plates at VCM. ota1_gain
+needed the same .ic on all four Cs1 plates. int1_settle, sel_decode and clk_phases ramp the supply
+from 0 V while the pins are already driven, and an unpowered chip has no operating point there, so
+they start with every node discharged (uic). No figure moved by more than 0.01 degree, 0.044 dB,
+0.03 ns or 0.01 ns of clock delay.
+
+The node-by-node printout then showed that ota1_cm_loop's 1 Tohm summing-node hold lost to the
+leakage at those nodes, leaving them 28 mV (ss_cold), 93 mV (tt) and 0.22 V (ff_hot) off the
+transient. We now hold them through 1 Mohm in series with a 1 GH inductor, which is firm at dc and
+over 60 Tohm from 10 kHz up. With the extracted OTA the 1 GH inductors stopped the transient in its
+first picoseconds at ff_hot, so they sit at 1 nH through the transient and take 1 GH only for the
+analyses.
+
+Narrow switches from the kit's generator
+----------------------------------------
+
+The generator puts the gate contact of a 0.15 um wide device 0.16 um from its source and drain
+pads, which breaks the Metal1, Metal2 and Via1 spaces (M1.b, M2.b, V1.b), and leaves those pads
+under the Metal1 minimum area (M1.d). The 22 CM-detector switches gave 44 errors of each kind. We
+generate them with the gate contact moved 0.23 um down and add Metal1 over each pad.
+
+rppd layers in the written GDS
+------------------------------
+
+Magic writes no EXTBlock on rppd resistors. In one session it also wrote the resistor's pSD into
+loris_ota1.gds but left it out of loris_int1.gds, written next, so LVS found no resistor in the
+assembled cell. layout/mend_rppd.py now adds EXTBlock to every rppd, and pSD where it is missing,
+after Magic writes each GDS.
+
+Summing-node wiring in the assembled integrator
+-----------------------------------------------
+
+In our first assembly the OTA's input tracks ran side by side and next to VCM. That gave 41 fF
+between INP and INN, 37 fF from INP to VCM, and 235 against 255 fF of wiring on the two summing
+nodes. We now run the VDD track between the inputs with an empty track beside them, and put each
+summing-node column between two quiet columns. The summing nodes now carry 235 and 238 fF, of
+which about 90 fF is the network's own.
+
+Device probes on the extracted OTA
+----------------------------------
+
+The extraction names every finger of the OTA by its place in the layout, so ota1_gain's probes of
+vds and vdsat by device name voided every run on the extracted cell. Each main device now has a
+bias copy in the bench, one finger without mismatch driven at the real device's terminal
+voltages, and the margins read the copies. On the extracted OTA at tt this gives 85.2 and 95.2 mV
+at +0.3 and -0.3 V, both on M2 (development run, 2026-12-26 04:00 UTC). ota1_noise lost its split
+by device group for the same reason and now prints only the in-band total (pending).

@@ -124,14 +124,18 @@ Second review
        overloads the loop, and nothing promises recovery without RST_N.
      - serious
      - The loop must recover without RST_N within 32 clocks of the input returning to range.
-     - loop_overload at tt (overload_recovery row). The other corners are listed as pending.
+     - loop_overload at tt with 50 clocks of +0.5 V and of -0.5 V (overload_recovery). The other
+       corners are listed as pending.
    * - 2
      - Only the leaves of integrator 1 would be drawn and extracted, so a mirrored leaf or a seam
        error in the assembled integrator passes every check.
      - serious
      - The assembled loris_int1 becomes a drawn cell with its own DRC, LVS and extraction, and its
        extracted netlist goes into int1_settle and loop_test.
-     - Rule for the layout, which is not drawn yet (pending).
+     - signoff/loris_int1.toml (DRC, LVS and extraction of loris_int1_sc, loris_ota1 and the
+       assembled loris_int1, and a planted swap of the summing nodes that LVS catches); int1_settle
+       and the loop benches run both extracted leaves with the wiring that the assembled cell's
+       extraction adds (make layout-wiring).
    * - 3
      - Three of the four SEL codes were never simulated on transistors, so a decode slip would pass
        LVS and every row.
@@ -144,7 +148,7 @@ Second review
      - serious
      - The two diodes share their input and gate nodes, so twin and diode noise reaches both sinks
        as common mode.
-     - ota1_noise, split by device.
+     - ota1_noise. On the extracted OTA the split by device is lost (pending).
 
 Review of the first landing
 ---------------------------
@@ -211,15 +215,16 @@ before any of them was built. The last column names what covers each finding in 
      - serious
      - The supply capacitors are gone, wire capacitors sit once in the parents, OTA2 is biased by
        its own diode, the phase-1 CM fixture holds the summing nodes through 1 Tohm only, and
-       ota1_gain reaches +-0.3 V with its readings checked on an amplifier of known gain. Eight
-       benches still reach their operating point only through the transient fallback
-       (signoff/pending).
+       ota1_gain reaches +-0.3 V with its readings checked on an amplifier of known gain. Every
+       AC and noise bench converges its own operating point from the reset state and prints the
+       fixture's node values beside the transient's; the transient benches that ramp the supply
+       start discharged.
      - the benches named, at every corner; make gain-check.
    * - 21
      - int1_settle was called met before the extracted run, and the dr row hid its predicted miss.
      - minor
-     - The pending list carries int1_settle until integrator 1 is drawn whole, and dr with its
-       estimate.
+     - int1_settle runs the drawn and extracted integrator 1, and dr stays pending with the
+       noise estimate.
      - signoff/pending.
    * - 22
      - An hv second stage lifts the level above what replica-fed nodes can reach.

@@ -76,8 +76,8 @@ namespace eval ota1 {
 
     #   name   w     l    top plate  bottom plate
     variable capacitors {
-        XCCP   25.8  25.8  OUTP  FP
-        XCCN   25.8  25.8  OUTN  FN
+        XCCP   27.1  27.1  OUTP  FP
+        XCCN   27.1  27.1  OUTN  FN
         XCS1P  8     8     O1P   WELL1
         XCR1P  5.6   5.6   RA1P  RB1P
         XCS1N  8     8     O1N   WELL1

@@ -14,12 +14,21 @@ cancelling the first-order common-mode current. Its second stage is a thick-oxid
 lifts the first-stage level far enough for the fold sinks and cascodes at 85 C, and its Miller
 capacitors return to the fold nodes, so no nulling resistor is needed. Every bias branch of the OTA
 is a replica of an input device, so all its currents follow one law over the corners.
+Integrator 2's OTA (loris_ota2) is the same circuit at a tenth of OTA1's width.
 
-Integrator 1's switched-capacitor network (loris_int1_sc) is drawn by a Magic script from the
-kit's devices: Cs1 and Ci1 as 0.5 pF unit arrays in common centroid with a dummy ring, the
-switches and the pins. The OTA is not drawn yet.
+Integrator 1 is drawn by Magic scripts from the kit's devices and checked as three cells: the
+switched-capacitor network (loris_int1_sc: Cs1 and Ci1 as 0.5 pF unit arrays in common centroid
+with a dummy ring, and the switches), the OTA (loris_ota1: the input pair and its twins as one
+two-dimensional common-centroid quad with dummies, each bulk-driven load group in its own n-well)
+and the assembled loris_int1. The benches simulate the extracted leaves, with the wiring that the
+assembled cell's extraction adds between them.
 
-![Integrator 1 network as drawn](doc/loris_int1_sc.png)
+![Integrator 1 as drawn](doc/loris_int1.png)
+
+![Integrator 1 OTA as drawn](doc/loris_ota1.png)
+
+The comparator's decision is registered once, on the falling CLK edge, and that one bit drives
+both the DAC selects and BS, so the bit fed back is always the bit sent out.
 
 ## Block diagram
 
@@ -32,7 +41,7 @@ switches and the pins. The OTA is not drawn yet.
                   └──────────▲───────────┘   └──────────▲───────────┘                    │
   VREFP, VREFN ──────────────┴── DAC selects DP, DN ────┴────────────────────────────────┤
                                                                                          │
-  CLK, RST_N, TEST, SEL[1:0] ──> loris_clkgen: phases P1, P2, P1D, P2D, selects, reset, BS flop
+  CLK, RST_N, TEST, SEL[1:0] ──> loris_clkgen: phases P1, P2, P1D, P2D, selects, reset, bit register
   loris_bias: OTA bias currents and READY
 ```
 
@@ -131,10 +140,12 @@ The drawn network needs Magic, and our own rule script needs KLayout's Python mo
 ```
 make loop        # whole-loop transient at tt, test mode at +half scale: count, density and power
 make test        # the checks below, then signoff run on every configuration and the open items
-make gain-check  # ota1_gain's readings on an amplifier of known gain (60 dB)
-make layout      # loris_int1_sc into build/layout by Magic
-make layout-rules layout-rules-test  # LU.b and wide-metal spacing on the drawn cell, and on small cases
-make loop-stop   # the whole-loop simulator stop in 15 s; passes only on a simulator that runs it through
+make gain-check  # ota1_gain's and ota2_gain's readings on amplifiers of known gain
+make layout      # loris_int1_sc, loris_ota1 and loris_int1 into build/layout by Magic
+make layout-rules layout-rules-test  # LU.b and wide-metal spacing on the drawn cells, and on small cases
+make layout-wiring layout-wiring-test  # loris_int1's wire capacitors against its extraction, and small cases
+make crossings   # each block's shortest bench at the crossings of the ranges, outside CI
+make loop-stop   # the whole-loop simulator stop in 10 s; passes only on a simulator that runs it through
 ```
 
 `make loop` exits 0 when the transient runs through, whatever the model rows say. `make loop-stop`
