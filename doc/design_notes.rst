@@ -104,7 +104,10 @@ loads, and the well can only take up what that ratio misses through the loads' b
 0.5 V for each unit of current error. With the twins at a sixteenth of M2 the level moved by about
 14 mV sigma over 16 samples at tt, and at a quarter by 7.6 mV (23.0 mV at 3 sigma against 20). At
 half of M2, with the diodes and twin cascodes doubled as well, the 3-sigma figure is 18.1 mV
-(ota1_gain with 16 samples at tt, 2026-12-26 03:00 UTC). The twins add 10 uA and 0.5 pF on each
+on the schematic (ota1_gain with 16 samples at tt, 2026-12-26 03:00 UTC) but 22.2 mV on the drawn
+OTA in sign-off run D, where each finger draws its own mismatch (sigma 6.3 mV, mean 3.4 mV). With
+16 samples the sigma itself is uncertain by about a fifth, so the row stays pending after this
+third attempt. The twins add 10 uA and 0.5 pF on each
 first-stage output, which cost about 2 degrees of phase margin at ff_hot in phase 1 (55.8 degrees
 on the schematic), and the drawn OTA lost 1.2 more (54.6 degrees). We raised the Miller capacitors
 from 1.0 to 1.1 pF, which gave 58.7 degrees there as drawn (ota1_loop on the extracted OTA,

@@ -62,68 +62,63 @@ The controller pins (LONG, SDO, SDO_VALID) come with the controller, which is no
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of this project with an empty HOME, started
-on 2026-12-26 at 00:10 UTC (run C, ended SIGNOFF OPEN for loris and SIGNOFF PASS for loris_int1).
-Integrator 1's network (loris_int1_sc) runs extracted wherever a bench uses it; every other block,
-OTA1 included, runs from its schematic with estimated wire loads. Rows that ask for the extracted
-integrator 1 are therefore met on the schematic only until loris_ota1 is drawn. A row is met only
-where the worst figure lies within the limit at every corner it is run at.
+The sign-off run of this landing (run D: `.ci/run` in a clean clone of commit edbc00f with an empty
+HOME, started 2026-12-26 04:29 UTC) had not finished when these figures were written: its
+whole-loop benches were still running at reltol 1e-4. The figures below marked run D come from the
+benches of run D that had finished, read from their logs; the others come from the development runs
+named. Every OTA1 figure is on the drawn and extracted OTA, and int1_settle runs the extracted
+network, OTA and the wiring that the assembled integrator's extraction adds. A row is met only where
+the worst figure lies within the limit at every corner it is run at.
 
-| Row | Limit | Worst figure | Corner | Source | Status |
-|---|---|---|---|---|---|
-| sndr, dr and their mismatch and stretch rows | 74 / 80 dB | none | | model, not built | pending |
-| ota1_gain | ≥ 60 dB | 77.4 dB | ff_hot | schematic OTA | met on the schematic |
-| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 78.5 dB | tt, sample 3 | schematic OTA | met on the schematic |
-| int1_settle | ≤ 250 ns | 160.5 ns | ss_cold | extracted network, schematic OTA | met on the schematic |
-| ota1_stability | ≥ 55° | 59.7° | ff_hot | schematic | met |
-| ota2_stability | ≥ 55° | 58.8° | ss_cold | schematic | met |
-| bias_startup | ≤ 10 µs | 0.52 µs | ss_cold, 1 µs ramp | schematic | met |
-| test_count | 93 to 99 | none | | extracted network | simulator stop at every corner (tool row) |
-| test_count_mismatch | 93 to 99, 4 samples | 91 (sample 4; samples 1 to 3 stop) | tt | extracted network | unmet, simulator stops |
-| model_agreement | ≤ 2 | none | | model, not built | pending |
-| normal_count | 37 to 43 | 35 | tt | extracted network | unmet |
-| power | ≤ 270 µW | 228.7 µW | tt | extracted network | met |
-| ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | none | | controller, not built | pending |
+| Row | Limit | Worst figure | Corner | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| sndr, dr and their mismatch and stretch rows | 74 / 80 dB | none | | model, not built | | pending |
+| ota1_gain | ≥ 60 dB | 76.8 dB | ff_hot | extracted | D | met |
+| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 77.9 dB | tt | extracted | D | met |
+| int1_settle | ≤ 250 ns | 186.2 ns | ss_cold | extracted | D | met |
+| ota1_stability | ≥ 55° | 60.3° | ff_hot | extracted | D | met |
+| ota2_stability | ≥ 55° | 71.1° | ss_cold | schematic | D | met |
+| bias_startup | ≤ 10 µs | 0.52 µs | ss_cold, 1 µs ramp | schematic | C | met |
+| test_count, test_count_mismatch | 93 to 99 | none yet | | extracted | D (running) | tool rows |
+| model_agreement | ≤ 2 | none | | model, not built | | pending |
+| normal_count | 37 to 43 | none yet | tt | extracted | D (running) | tool row |
+| power | ≤ 270 µW | none yet (about 240 µW by the currents added to run C's 228.7) | tt | extracted | D (running) | tool row |
+| ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | none | | controller, not built | | pending |
 
-The project's own rows, from the same run:
+The project's own rows on OTA1 and OTA2, from run D where it had finished:
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| select_overlap, select_hold, decisions_wrong | 0, ≥ 1, 0 | 0, 1, 0 | all | met |
-| bs_valid | ≤ 10 ns | 0.57 ns | ss_cold | met |
-| bottom_plate_delay_min, _max | 3 to 5 ns | 3.57, 4.61 ns | tt, ss_cold | met |
-| phase_nonoverlap | ≥ 0.2 ns | 0.47 ns | ff_hot | met |
-| sel_decode | 0 | 0 | all | met |
-| ota1_stage1_level, ota1_stage2_level | ±20 mV | 1.4, -2.3 mV | ff_hot | met |
-| ota1_headroom_pos, _neg | ≥ 60 mV | 64.3, 65.6 mV | ff_hot | met |
-| ota1_replica_twin, _cascode | ±5 mV | -1.6, 0.9 mV | ff_hot, ss_cold | met |
-| ota1_replica_load | ±5 mV | 8.4 mV | ff_hot | unmet |
-| ota1_stage1_level_mismatch | ±20 mV, 3σ of 16 | 8.3 mV | tt | met |
-| ota1_stage2_level_mismatch | ±20 mV, 3σ of 16 | 23.0 mV | tt | unmet |
-| ota1_headroom_mismatch_pos, _neg | ≥ 60 mV, 3σ of 16 | 66.3, 67.1 mV | tt | met |
-| ota1_well_forward | ≤ 0.3 V | 0.15 V | ff_hot | met |
-| ota1_cm_loop_p1, _p2 | ≤ 0.5 | 0.33, 0.22 | ff_hot | met |
-| ota1_cm_loop_p1_mismatch, _p2_mismatch | ≤ 0.5, 3σ of 16 | 0.30, 0.21 | tt | met |
-| ota1_cm_kick | decays | decays | all | met |
-| ota1_noise_dr (estimate) | ≥ 80 dB | 77.0 dB | ff_hot | unmet |
-| ota1_stability_p1 | ≥ 55° | 57.7° | ff_hot | met |
-| ota2_stability_p1 | ≥ 55° | 60.6° | ss_cold | met |
-| OTA1 crossings (ff -40 C, ss 85 C, both phases) | ≥ 55° | 58.8° | ff_hot, -40 C, phase 1 | met |
-| OTA2 crossings (ff -40 C, ss 85 C, both phases) | ≥ 55° | 58.9° | ss_cold, 85 C | met |
-| int1_settle_ss_hot | ≤ 250 ns | 139.7 ns | ss_cold, 85 C | met |
-| int_startup_level, int_startup_well | ≤ 10 mV, ≤ 0.3 V | none | | simulator stops (tool rows) |
-| overload_recovery | 37 to 43 | none | tt | simulator stop (tool row) |
+| Row | Limit | Worst figure | Corner | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| ota1_stage1_level, ota1_stage2_level | ±20 mV | 2.1, 2.6 mV | ff_hot, ss_cold | extracted | D | met |
+| ota1_headroom_pos, _neg | ≥ 60 mV | 60.8, 71.7 mV | ff_hot | extracted | D | met |
+| ota1_replica_twin, _cascode | ±5 mV | -1.6, 0.9 mV | ff_hot, ss_cold | extracted | D | met |
+| ota1_replica_load | ±5 mV | 8.4 mV | ff_hot | extracted | D | unmet |
+| ota1_stage1_level_mismatch | ±20 mV, 3σ of 16 | 11.9 mV | tt | extracted | D | met |
+| ota1_stage2_level_mismatch | ±20 mV, 3σ of 16 | 22.2 mV | tt | extracted | D | unmet |
+| ota1_headroom_mismatch_pos, _neg | ≥ 60 mV, 3σ of 16 | 70.1, 79.3 mV | tt | extracted | D | met |
+| ota1_well_forward | ≤ 0.3 V | 0.15 V | ff_hot | extracted | D | met |
+| ota1_stability_p1 | ≥ 55° | 58.7° | ff_hot | extracted | D | met |
+| ota1_cm_loop_p1, _p2 | ≤ 0.5 | 0.32, 0.16 | ff_hot | extracted | development, 04:20 UTC | met |
+| ota1_noise_dr (estimate) | ≥ 80 dB | 78.7 dB at tt (77.0 at ff_hot on the schematic, run C) | tt | extracted | development, 04:05 UTC | unmet |
+| ota2_stage1_level, ota2_stage2_level | ±10 mV | 4.7, -4.0 mV | ff_hot | schematic | development, 03:20 UTC | met |
+| ota2_headroom_pos, _neg | ≥ 60 mV | 69 mV | ff_hot | schematic | development, 03:20 UTC | met |
+| ota2_replica_twin, _load, _cascode | ±5 mV | 6.1, 7.9, 6.2 mV | ff_hot | schematic | development, 03:20 UTC | unmet |
+| ota2_stability_p1 | ≥ 55° | 67.8° | ff_hot | schematic | D | met |
+| int1_settle_ss_hot | ≤ 250 ns | 155.9 ns | ss_cold, 85 C | extracted | development, 04:28 UTC | met |
+| select_overlap, select_hold, decisions_wrong | 0, ≥ 1, 0 | 0, 1, 0 | tt | schematic | development, 03:00 UTC | met |
+| bs_valid | ≤ 10 ns | 0.49 ns | tt | schematic | development, 03:00 UTC | met |
+| int_startup_level, int_startup_well, overload_recovery | | none yet | | extracted | D (running) | tool rows |
 
-The drawn network (signoff/loris_int1.toml) passes DRC, LVS and extraction, its a1_ratio row
-(Cs1 over Ci1 within 0.2% of 0.2 at every corner) and its planted plate swap, which LVS catches.
-The planted NAND latch in the comparator is caught by select_hold. Our own rule script finds no
-LU.b or wide-metal spacing violation on the drawn cell, and its 27 small cases come out right.
+The drawn integrator (signoff/loris_int1.toml) passes DRC, LVS and extraction for loris_int1_sc,
+loris_ota1 and the assembled loris_int1 (areas 32,644, 80,972 and 140,140 um2), and LVS catches
+both planted layout faults (swapped plates, summing nodes on the wrong OTA inputs). Our own rule
+script finds no LU.b or wide-metal spacing violation on the three cells. The planted fault on the
+bit register's clock edge is caught by decisions_wrong; the planted NAND latch no longer changes
+any figure (signoff/pending).
 
-Many whole-loop transients stop with "timestep too small": the solve produces NaN and ngspice-45
-never leaves it (design notes, and `make loop-stop` for a 15-second case). In run C loop_test stopped
-at every corner and in three of its four samples, loop_overload and the start-ups stopped too, and
-loop_normal and sample 4 ran through. Both finished counts are about five low, which is an open
-design fault.
+Whole-loop transients stop with "timestep too small" in ngspice-45, and at reltol 1e-3 the ones
+that finished carried bits that the simulator had flipped between clock edges (design notes). The
+loop benches now run at reltol 1e-4, which run D was still running when this was written.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. `make test` prints that list.
@@ -153,10 +148,12 @@ is not part of CI: ngspice-45 stops on it by design of the case (design notes).
 
 ## Run times
 
-In run C the bench part of the sign-off run took 2160 s on 8 cores, the planted fault 101 s, and
-the whole CI run 2285 s (38 minutes). The longest benches are the whole-loop transients: loop_test
-at tt took 19 to 25 minutes in development runs with the machine loaded, against the 10 minutes
-aimed at, and ota1_gain takes about 6 minutes a corner or sample at reltol 1e-5.
+Run C (2026-12-26 00:10 UTC, schematic OTA, whole loop at reltol 1e-3) took 2285 s in all. In run D
+the 19 extracted ota1_gain runs took about 16 minutes each, eight at a time, which alone is about
+50 minutes of the run, and the whole-loop benches at reltol 1e-4 take far longer than the 10
+minutes aimed at: a 40 us stretch of loop_normal took 11 minutes alone in a development run, so a
+full loop_test takes about 45 minutes. CI no longer fits the 30 minutes aimed at (loop_runtime in
+signoff/pending).
 
 ## Layout of the repository
 
@@ -165,7 +162,7 @@ aimed at, and ota1_gain takes about 6 minutes a corner or sample at reltol 1e-5.
 | cells/ | one SPICE subcircuit per block; loris_int1, loris_int2 and loris_top are plain parents |
 | benches/ | ngspice decks, one per bench of signoff/loris.toml |
 | signoff/ | the locked limits, the configuration and the pending list |
-| layout/ | the Magic script that draws loris_int1_sc, our rule script, the PNG writer |
+| layout/ | the Magic scripts that draw loris_int1_sc, loris_ota1 and loris_int1, our rule and wiring scripts, the PNG writer |
 | tests/cases/ | decks and generators the project wrote for its checks |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review, design notes and the layout picture |
