@@ -79,9 +79,9 @@ the worst figure lies within the limit at every corner it is run at.
 | ota1_stability | ≥ 55° | 60.3° | ff_hot | extracted | D | met |
 | ota2_stability | ≥ 55° | 71.1° | ss_cold | schematic | D | met |
 | bias_startup | ≤ 10 µs | 0.52 µs | ss_cold, 1 µs ramp | schematic | C | met |
-| test_count, test_count_mismatch | 93 to 99 | none yet | | extracted | D (running) | tool rows |
+| test_count, test_count_mismatch | 93 to 99 | none: tt stopped at 64.0 us; the other corners and samples unfinished after 56 minutes | | extracted | D | tool rows |
 | model_agreement | ≤ 2 | none | | model, not built | | pending |
-| normal_count | 37 to 43 | none yet | tt | extracted | D (running) | tool row |
+| normal_count | 37 to 43 | none: unfinished after 46 minutes | tt | extracted | D | tool row |
 | power | ≤ 270 µW | none yet (about 240 µW by the currents added to run C's 228.7) | tt | extracted | D (running) | tool row |
 | ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | none | | controller, not built | | pending |
 
@@ -118,7 +118,7 @@ any figure (signoff/pending).
 
 Whole-loop transients stop with "timestep too small" in ngspice-45, and at reltol 1e-3 the ones
 that finished carried bits that the simulator had flipped between clock edges (design notes). The
-loop benches now run at reltol 1e-4, which run D was still running when this was written.
+loop benches now run at reltol 1e-4. In run D loop_test at tt stopped at 64.0 us, at a comparator clock edge, and the six other loop_test runs and loop_normal had run 45 to 56 minutes without a stop when run D was ended with the session.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. `make test` prints that list.
