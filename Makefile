@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check crossings
+.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload
 
 all: test
 
@@ -11,7 +11,7 @@ all: test
 # signoff sim exits non-zero while model_agreement has no value, so we judge the run by its own
 # figures: the target fails only when the transient stops or its figures are missing.
 LOOP_OUT := build/loop
-loop:
+loop: extracted
 	@mkdir -p $(LOOP_OUT)
 	@$(SIGNOFF) sim signoff/loris.toml loop_test --corner tt --samples 0 --out $(LOOP_OUT)/run \
 	  > $(LOOP_OUT)/sim.log 2>&1; \
@@ -47,7 +47,7 @@ loop-stop:
 	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
 # every configuration, then the open items; the drawn cells and their rule checks come first
-test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring
+test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring merge-fingers-test extracted
 	@mkdir -p $(LOG)
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
@@ -100,10 +100,33 @@ build/layout/loris_int1.lvs.spice: cells/loris_int1.spice
 	@mkdir -p build/layout
 	grep -v '^cw_' $< > $@
 
-# loris_int1's wiring capacitors against its extraction less its leaves
-layout-wiring: layout
+# Magic's flat extraction of every drawn cell, matched against its schematic
+EXTRACTED := $(LAYOUT_CELLS:%=build/extracted/%.spice)
+$(EXTRACTED) &: $(LAYOUT_GDS) build/layout/loris_int1.lvs.spice
 	@$(SIGNOFF) extract signoff/loris_int1.toml $(LAYOUT_CELLS) > build/layout/extract.log 2>&1 \
 	  || { cat build/layout/extract.log; exit 1; }
+
+# The benches simulate loris_ota1 as extracted with its fingers merged into multi-finger devices
+# (signoff/loris.toml, extracted): the same gate area and junctions as Magic's finger-by-finger
+# netlist, in a quarter of the devices.
+extracted: build/extracted/loris_ota1.merged.spice
+build/extracted/loris_ota1.merged.spice: build/extracted/loris_ota1.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+# the merge on small cases: one must give its expected netlist, the others must be refused
+MERGE_CASES := tests/cases/merge_fingers
+merge-fingers-test:
+	@mkdir -p build/merge_fingers
+	@$(PYTHON) layout/merge_fingers.py $(MERGE_CASES)/fingers.spice build/merge_fingers/fingers.spice > /dev/null \
+	  && diff $(MERGE_CASES)/fingers.expected build/merge_fingers/fingers.spice \
+	  || { echo "merge fingers: fingers.spice did not give its expected netlist"; exit 1; }
+	@for case in missing_area continued multiplied; do \
+	  if $(PYTHON) layout/merge_fingers.py $(MERGE_CASES)/$$case.spice build/merge_fingers/$$case.spice \
+	      > /dev/null 2>&1; then echo "merge fingers: $$case.spice was not refused"; exit 1; fi; \
+	done; echo "merge fingers cases: 4 run, 0 wrong"
+
+# loris_int1's wiring capacitors against its extraction less its leaves
+layout-wiring: $(EXTRACTED)
 	$(PYTHON) layout/parent_wiring.py cells/loris_int1.spice \
 	  $(foreach cell,loris_int1 loris_int1_sc loris_ota1,build/extracted/$(cell).spice)
 
@@ -158,11 +181,20 @@ layout-png: $(LAYOUT_GDS)
 CROSSING_CORNERS := ss_cold,ff_low_hot,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := bias_start clk_phases comparator ota1_gain ota2_loop int1_settle sel_decode
 CROSSING_JOBS ?= 2
-crossings: $(LAYOUT_GDS)
+crossings: extracted
 	@mkdir -p build/crossings
 	@$(SIGNOFF) sim signoff/crossings/loris_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings/run > build/crossings/sim.log 2>&1; \
 	status=$$?; cat build/crossings/sim.log; exit $$status
+
+# overload recovery, both polarities at every corner, outside CI: six whole-loop runs of 220 clocks
+# (signoff/long/loris_long.toml); rows that miss or runs that stop make the target fail
+OVERLOAD_JOBS ?= 6
+overload: extracted
+	@mkdir -p build/overload
+	@$(SIGNOFF) sim signoff/long/loris_long.toml loop_overload --corner tt,ss_cold,ff_hot --samples 0 \
+	  -j $(OVERLOAD_JOBS) --out build/overload/run > build/overload/sim.log 2>&1; \
+	status=$$?; cat build/overload/sim.log; exit $$status
 
 lock:
 	$(SIGNOFF) lock

@@ -176,153 +176,29 @@ echo "replica_twin_mv = $&replica_twin_mv"
 echo "replica_load_mv = $&replica_load_mv"
 echo "replica_cascode_mv = $&replica_cascode_mv"
 
-.include benches/ota1_gain_read.inc
+* readings at the end of phase 2 of each clock of the falling ramp, from about +0.46 V to -0.58 V
+let read_count = 100
+let read_first = 59
+let swing = 0.3
+.include benches/gain_read.inc
 
-* headroom, vds - vdsat, of every main device of both stages at exactly +0.3 V and -0.3 V
-let margin_pos_v = 1
-let margin_neg_v = 1
-let m = @n.xcp_msfp.nsg13_lv_nmos[vds] - @n.xcp_msfp.nsg13_lv_nmos[vdss]
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xmsfp $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = @n.xcp_msfn.nsg13_lv_nmos[vds] - @n.xcp_msfn.nsg13_lv_nmos[vdss]
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xmsfn $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = @n.xcp_msxp.nsg13_lv_nmos[vds] - @n.xcp_msxp.nsg13_lv_nmos[vdss]
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xmsxp $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = @n.xcp_msxn.nsg13_lv_nmos[vds] - @n.xcp_msxn.nsg13_lv_nmos[vdss]
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xmsxn $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = @n.xcp_mcp.nsg13_lv_nmos[vds] - @n.xcp_mcp.nsg13_lv_nmos[vdss]
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xmcp $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = @n.xcp_mcn.nsg13_lv_nmos[vds] - @n.xcp_mcn.nsg13_lv_nmos[vdss]
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xmcn $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = @n.xcp_m2p.nsg13_hv_nmos[vds] - @n.xcp_m2p.nsg13_hv_nmos[vdss]
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xm2p $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = @n.xcp_m2n.nsg13_hv_nmos[vds] - @n.xcp_m2n.nsg13_hv_nmos[vdss]
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xm2n $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = abs(@n.xcp_minp.nsg13_lv_pmos[vds]) - abs(@n.xcp_minp.nsg13_lv_pmos[vdss])
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xminp $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = abs(@n.xcp_minn.nsg13_lv_pmos[vds]) - abs(@n.xcp_minn.nsg13_lv_pmos[vdss])
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xminn $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = abs(@n.xcp_ml1p.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml1p.nsg13_lv_pmos[vdss])
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xml1p $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = abs(@n.xcp_ml1n.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml1n.nsg13_lv_pmos[vdss])
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xml1n $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = abs(@n.xcp_ml2p.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml2p.nsg13_lv_pmos[vdss])
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xml2p $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-let m = abs(@n.xcp_ml2n.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml2n.nsg13_lv_pmos[vdss])
-let mp = m[ifirst] + xpos * (m[ifirst2] - m[ifirst])
-let mn = m[ilast] + xneg * (m[ilast2] - m[ilast])
-echo "margin xml2n $&mp $&mn"
-if mp < margin_pos_v
-  let margin_pos_v = mp
-end
-if mn < margin_neg_v
-  let margin_neg_v = mn
-end
-echo "margin_pos_v = $&margin_pos_v"
-echo "margin_neg_v = $&margin_neg_v"
+* headroom, vds - vdsat, of every main device of both stages at exactly +-0.3 V
+let hr_msfp = @n.xcp_msfp.nsg13_lv_nmos[vds] - @n.xcp_msfp.nsg13_lv_nmos[vdss]
+let hr_msfn = @n.xcp_msfn.nsg13_lv_nmos[vds] - @n.xcp_msfn.nsg13_lv_nmos[vdss]
+let hr_msxp = @n.xcp_msxp.nsg13_lv_nmos[vds] - @n.xcp_msxp.nsg13_lv_nmos[vdss]
+let hr_msxn = @n.xcp_msxn.nsg13_lv_nmos[vds] - @n.xcp_msxn.nsg13_lv_nmos[vdss]
+let hr_mcp = @n.xcp_mcp.nsg13_lv_nmos[vds] - @n.xcp_mcp.nsg13_lv_nmos[vdss]
+let hr_mcn = @n.xcp_mcn.nsg13_lv_nmos[vds] - @n.xcp_mcn.nsg13_lv_nmos[vdss]
+let hr_m2p = @n.xcp_m2p.nsg13_hv_nmos[vds] - @n.xcp_m2p.nsg13_hv_nmos[vdss]
+let hr_m2n = @n.xcp_m2n.nsg13_hv_nmos[vds] - @n.xcp_m2n.nsg13_hv_nmos[vdss]
+let hr_minp = abs(@n.xcp_minp.nsg13_lv_pmos[vds]) - abs(@n.xcp_minp.nsg13_lv_pmos[vdss])
+let hr_minn = abs(@n.xcp_minn.nsg13_lv_pmos[vds]) - abs(@n.xcp_minn.nsg13_lv_pmos[vdss])
+let hr_ml1p = abs(@n.xcp_ml1p.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml1p.nsg13_lv_pmos[vdss])
+let hr_ml1n = abs(@n.xcp_ml1n.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml1n.nsg13_lv_pmos[vdss])
+let hr_ml2p = abs(@n.xcp_ml2p.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml2p.nsg13_lv_pmos[vdss])
+let hr_ml2n = abs(@n.xcp_ml2n.nsg13_lv_pmos[vds]) - abs(@n.xcp_ml2n.nsg13_lv_pmos[vdss])
+set margin_devices = ( msfp msfn msxp msxn mcp mcn m2p m2n minp minn ml1p ml1n ml2p ml2n )
+.include benches/gain_margins.inc
 
 .endc
 .end

@@ -122,113 +122,29 @@ echo "replica_cascode_mv = $&replica_cascode_mv"
 let supply_ua = mean(vota#branch[i1,i2]) * 1e6
 echo "supply_ua = $&supply_ua"
 
-.include benches/ota2_gain_read.inc
+* readings at the end of phase 2 of each clock of the falling ramp, from about +0.40 V to -0.40 V
+let read_count = 80
+let read_first = 57
+let swing = 0.24
+.include benches/gain_read.inc
 
-* headroom, vds - vdsat, of every device of both stages at exactly +0.24 V and -0.24 V
-let pos = vector(14)
-let neg = vector(14)
-
-let m = abs(@n.xdut.xminp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xminp.nsg13_lv_pmos[vdss])
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xminp $&mp $&mn"
-let pos[0] = mp
-let neg[0] = mn
-
-let m = abs(@n.xdut.xminn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xminn.nsg13_lv_pmos[vdss])
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xminn $&mp $&mn"
-let pos[1] = mp
-let neg[1] = mn
-
-let m = @n.xdut.xmsfp.nsg13_lv_nmos[vds] - @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xmsfp $&mp $&mn"
-let pos[2] = mp
-let neg[2] = mn
-
-let m = @n.xdut.xmsfn.nsg13_lv_nmos[vds] - @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xmsfn $&mp $&mn"
-let pos[3] = mp
-let neg[3] = mn
-
-let m = @n.xdut.xmsxp.nsg13_lv_nmos[vds] - @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xmsxp $&mp $&mn"
-let pos[4] = mp
-let neg[4] = mn
-
-let m = @n.xdut.xmsxn.nsg13_lv_nmos[vds] - @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xmsxn $&mp $&mn"
-let pos[5] = mp
-let neg[5] = mn
-
-let m = @n.xdut.xmcp.nsg13_lv_nmos[vds] - @n.xdut.xmcp.nsg13_lv_nmos[vdss]
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xmcp $&mp $&mn"
-let pos[6] = mp
-let neg[6] = mn
-
-let m = @n.xdut.xmcn.nsg13_lv_nmos[vds] - @n.xdut.xmcn.nsg13_lv_nmos[vdss]
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xmcn $&mp $&mn"
-let pos[7] = mp
-let neg[7] = mn
-
-let m = abs(@n.xdut.xml1p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1p.nsg13_lv_pmos[vdss])
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xml1p $&mp $&mn"
-let pos[8] = mp
-let neg[8] = mn
-
-let m = abs(@n.xdut.xml1n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1n.nsg13_lv_pmos[vdss])
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xml1n $&mp $&mn"
-let pos[9] = mp
-let neg[9] = mn
-
-let m = @n.xdut.xm2p.nsg13_hv_nmos[vds] - @n.xdut.xm2p.nsg13_hv_nmos[vdss]
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xm2p $&mp $&mn"
-let pos[10] = mp
-let neg[10] = mn
-
-let m = @n.xdut.xm2n.nsg13_hv_nmos[vds] - @n.xdut.xm2n.nsg13_hv_nmos[vdss]
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xm2n $&mp $&mn"
-let pos[11] = mp
-let neg[11] = mn
-
-let m = abs(@n.xdut.xml2p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2p.nsg13_lv_pmos[vdss])
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xml2p $&mp $&mn"
-let pos[12] = mp
-let neg[12] = mn
-
-let m = abs(@n.xdut.xml2n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2n.nsg13_lv_pmos[vdss])
-let mp = m[ipos] + xpos * (m[ipos2] - m[ipos])
-let mn = m[ineg] + xneg * (m[ineg2] - m[ineg])
-echo "margin xml2n $&mp $&mn"
-let pos[13] = mp
-let neg[13] = mn
-let margin_pos_v = vecmin(pos)
-let margin_neg_v = vecmin(neg)
-echo "margin_pos_v = $&margin_pos_v"
-echo "margin_neg_v = $&margin_neg_v"
+* headroom, vds - vdsat, of every main device of both stages at exactly +-0.24 V
+let hr_minp = abs(@n.xdut.xminp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xminp.nsg13_lv_pmos[vdss])
+let hr_minn = abs(@n.xdut.xminn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xminn.nsg13_lv_pmos[vdss])
+let hr_msfp = @n.xdut.xmsfp.nsg13_lv_nmos[vds] - @n.xdut.xmsfp.nsg13_lv_nmos[vdss]
+let hr_msfn = @n.xdut.xmsfn.nsg13_lv_nmos[vds] - @n.xdut.xmsfn.nsg13_lv_nmos[vdss]
+let hr_msxp = @n.xdut.xmsxp.nsg13_lv_nmos[vds] - @n.xdut.xmsxp.nsg13_lv_nmos[vdss]
+let hr_msxn = @n.xdut.xmsxn.nsg13_lv_nmos[vds] - @n.xdut.xmsxn.nsg13_lv_nmos[vdss]
+let hr_mcp = @n.xdut.xmcp.nsg13_lv_nmos[vds] - @n.xdut.xmcp.nsg13_lv_nmos[vdss]
+let hr_mcn = @n.xdut.xmcn.nsg13_lv_nmos[vds] - @n.xdut.xmcn.nsg13_lv_nmos[vdss]
+let hr_ml1p = abs(@n.xdut.xml1p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1p.nsg13_lv_pmos[vdss])
+let hr_ml1n = abs(@n.xdut.xml1n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml1n.nsg13_lv_pmos[vdss])
+let hr_m2p = @n.xdut.xm2p.nsg13_hv_nmos[vds] - @n.xdut.xm2p.nsg13_hv_nmos[vdss]
+let hr_m2n = @n.xdut.xm2n.nsg13_hv_nmos[vds] - @n.xdut.xm2n.nsg13_hv_nmos[vdss]
+let hr_ml2p = abs(@n.xdut.xml2p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2p.nsg13_lv_pmos[vdss])
+let hr_ml2n = abs(@n.xdut.xml2n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xml2n.nsg13_lv_pmos[vdss])
+set margin_devices = ( minp minn msfp msfn msxp msxn mcp mcn ml1p ml1n m2p m2n ml2p ml2n )
+.include benches/gain_margins.inc
 
 .endc
 .end

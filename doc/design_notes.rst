@@ -230,11 +230,41 @@ the row limits and never bit for bit with another run.
 Where the loop transient spends its time
 ----------------------------------------
 
-A tt loop_test run takes about 240 accepted and 94 rejected time points and 1,880 Newton iterations
-a clock, and device evaluation is 91% of its time. Every rejected step falls within 12 ns after a
-CLK edge. The busiest windows are 4 to 8 ns after the rising edge (P2D and the DAC selects fall, P1
-rises, the comparator regenerates) and 2 to 10 ns after the falling edge (P1D falls, the Cs1 selects
-close, P2 rises).
+At the reltol of 1e-4 that the whole loop needs, a loop_test window of twelve clocks at tt on the
+schematic took 149 s on one thread: 7,560 accepted and 3,185 rejected time points and 44,527 Newton
+iterations, with device evaluation 89% of the time (ngspice's rusage, development run 2026-12-26
+08:20 UTC). That is about 610 accepted points a clock, and 505 of them fall in the 15 ns after the
+two CLK edges (264 after the rising edge, 243 after the falling one), in bursts at 1, 4, 8, 13 and
+16 ns, one for each stage of the phase and select chain. The earlier profile at 1e-3 counted 240
+points a clock. Two solver settings did not help on the same window: method=trap stopped at the
+first CLK edge, and trtol=10 needed 80% more iterations and stopped at the end of the window.
+
+The charge floor of ngspice's step control is reltol times chgtol, so at 1e-4 it is ten times
+tighter than at 1e-3. Over 40 clocks at tt (development runs, 2026-12-26 08:43 UTC, schematic),
+chgtol=1e-13 took 55% fewer accepted points and 36% fewer iterations, and integrator 1's output
+stayed within 1.2 uV of the default run at every clock, but BS fell at a rising CLK edge in two
+clocks, where the bit register does not clock, and came back at the next falling edge: the flips
+of reltol 1e-3 again. chgtol=3e-14 kept every bit and saved 15% of the time. We keep the default.
+
+Extracted OTA in the loop
+-------------------------
+
+Magic writes each finger of the drawn OTA as its own transistor: 289 devices against the
+schematic's 67. On the same twelve-clock window, with four runs sharing the machine, the whole loop
+took 4 min 32 s with that netlist and 3 min 9 s once each device's fingers were merged into one
+device of ng fingers (the schematic took 2 min 29 s alone). layout/merge_fingers.py does the merge
+(make extracted): fingers that share gate, bulk, size and the pair of drain and source nets become
+one device with the summed width and the summed junctions of the nets it takes as drain and
+source. The merged netlist is the one that signoff/loris.toml gives as extracted, and signoff
+matches it against the schematic in every run. It keeps Magic's wiring capacitors as they are.
+The kit's model draws its width and length mismatch once per instance, for all of its fingers, as
+it does for the schematic's devices; on Magic's netlist it drew them once per finger. The merged
+netlist gave the same figures at tt without mismatch (ota1_gain 79.8 dB, headroom 85.3 and 95.2
+mV, as the finger-by-finger netlist), and ota1_gain took 4.4 minutes instead of 16. Over the 16
+mismatch samples the 3-sigma stage levels came out at 18.4 and 28.4 mV against 11.9 and 22.2 mV on
+Magic's netlist in run D (development run, 2026-12-26 08:33 UTC): each netlist numbers its devices
+differently, so each sample draws other values, and 16 samples fix a 3-sigma figure only to about
+a fifth. We keep the merged netlist, which the kit's model is written for, and its figures.
 
 The stop in ten seconds
 -----------------------

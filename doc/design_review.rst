@@ -124,8 +124,8 @@ Second review
        overloads the loop, and nothing promises recovery without RST_N.
      - serious
      - The loop must recover without RST_N within 32 clocks of the input returning to range.
-     - loop_overload at tt with 50 clocks of +0.5 V and of -0.5 V (overload_recovery). The other
-       corners are listed as pending.
+     - loop_overload with 50 clocks of +0.5 V and of -0.5 V at every corner (overload_recovery_pos
+       and _neg), run outside CI by make overload (signoff/long/loris_long.toml).
    * - 2
      - Only the leaves of integrator 1 would be drawn and extracted, so a mirrored leaf or a seam
        error in the assembled integrator passes every check.
@@ -174,8 +174,8 @@ before any of them was built. The last column names what covers each finding in 
      - The stop is the simulator's; runs that still stop stand as pending rows whose reason starts
        with "tool: ngspice-45", with the time of the stop and the block rows that stand in. A short
        reproduction deck is kept for a fixed simulator.
-     - loop_test, loop_normal, loop_overload and int_startup in the sign-off run; the reproduction
-       deck in tests/cases.
+     - loop_test, loop_normal and int_startup in the sign-off run, loop_overload in make overload;
+       the reproduction deck in tests/cases.
    * - 15
      - The first-stage level left no room for the fold cascode and sinks at ff_hot
        (ota1_gain 49.8 dB).
@@ -253,4 +253,4 @@ before any of them was built. The last column names what covers each finding in 
        the uninterrupted one.
      - serious
      - Checkpointed runs are not used for any row (design notes).
-     - loop_test, loop_normal, loop_overload.
+     - loop_test, loop_normal, int_startup, loop_overload.

@@ -49,7 +49,10 @@ tran 2n 157u
 linearize
 let vod = v(outp) - v(outn)
 let vid = v(sn) - v(sp)
-.include benches/ota1_gain_read.inc
+let read_count = 100
+let read_first = 59
+let swing = 0.3
+.include benches/gain_read.inc
 let known_gain_error_db = abs(gain_min_db - 60)
 if abs(gain_pos_db - 60) > known_gain_error_db
   let known_gain_error_db = abs(gain_pos_db - 60)

@@ -62,7 +62,10 @@ while run le 2
   linearize
   let vod = v(outp) - v(outn)
   let vid = v(sn) - v(sp)
-  .include benches/ota2_gain_read.inc
+  let read_count = 80
+  let read_first = 57
+  let swing = 0.24
+  .include benches/gain_read.inc
   let want_pos = 60
   let want_neg = 70
   if run = 2

@@ -1,0 +1,4 @@
+* merge_fingers case: a finger without its source area must be refused
+.subckt bad A Y VSS
+X0 Y A VSS VSS sg13_lv_nmos ad=1p pd=4u ps=6u w=2u l=1u
+.ends bad
