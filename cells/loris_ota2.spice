@@ -44,8 +44,8 @@ XMD2P PD2 PD2 VDD WREF2 sg13_lv_pmos w=1.236u l=1.5u ng=1 as=0.4202e-12 ad=0.420
 XMD2N PD2 PD2 VDD WREF2 sg13_lv_pmos w=1.236u l=1.5u ng=1 as=0.4202e-12 ad=0.4202e-12 ps=3.152e-6 pd=3.152e-6 $ half a stage-2 load less 4.6%
 
 * replica bias, every branch an input replica with its gate on VCM
-XMR1 FIXED VCM VDD VDD sg13_lv_pmos w=0.3248u l=9u ng=1 as=0.1104e-12 ad=0.1104e-12 ps=1.33e-6 pd=1.33e-6 $ a quarter of an input device
-XMFXD FIXED FIXED VSS VSS sg13_lv_nmos w=0.9u l=6u ng=1 as=0.306e-12 ad=0.306e-12 ps=2.48e-6 pd=2.48e-6 $ one fixed-sink finger
+XMR1 FIXED VCM VDD VDD sg13_lv_pmos w=0.65u l=9u ng=1 as=0.221e-12 ad=0.221e-12 ps=1.98e-6 pd=1.98e-6 $ one input finger, a narrower one runs 9% denser
+XMFXD FIXED FIXED VSS VSS sg13_lv_nmos w=1.8u l=6u ng=2 as=0.612e-12 ad=0.612e-12 ps=4.96e-6 pd=4.96e-6 $ two fixed-sink fingers
 XMPBM PBD FIXED VSS VSS sg13_lv_nmos w=1.8u l=6u ng=2 as=0.612e-12 ad=0.612e-12 ps=4.96e-6 pd=4.96e-6 $ two fixed-sink fingers, drain held at the fold level like the sinks
 XMPBC PB1 VCN PBD VSS sg13_lv_nmos w=3u l=2.5u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6 $ one fold-cascode finger
 XMPB1 PB1 PB1 VDD WREF1 sg13_lv_pmos w=3.75u l=6u ng=1 as=1.275e-12 ad=1.275e-12 ps=8.18e-6 pd=8.18e-6 $ one stage-1 load finger
