@@ -49,7 +49,7 @@ XMFXD FIXED FIXED VSS VSS sg13_lv_nmos w=1.8u l=6u ng=2 as=0.612e-12 ad=0.612e-1
 XMPBM PBD FIXED VSS VSS sg13_lv_nmos w=1.8u l=6u ng=2 as=0.612e-12 ad=0.612e-12 ps=4.96e-6 pd=4.96e-6 $ two fixed-sink fingers, drain held at the fold level like the sinks
 XMPBC PBX VCN PBD VSS sg13_lv_nmos w=3u l=2.5u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6 $ one fold-cascode finger
 * MPBS keeps the load gate voltage, 0.28 V above the first-stage output at ff_hot, off the replica
-* cascode's drain. Without it the cascode's drain conductance put PBD 8 mV above the fold nodes.
+* cascode's drain. Without it the drain conductance put PBD 8.4 mV above the fold nodes.
 XMPBS PB1 VLS PBX VSS sg13_lv_nmos w=3u l=1u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6 $ source follows LVX, the first-stage level
 XMPB1 PB1 PB1 VDD WREF1 sg13_lv_pmos w=3.75u l=6u ng=1 as=1.275e-12 ad=1.275e-12 ps=8.18e-6 pd=8.18e-6 $ one stage-1 load finger
 
@@ -58,9 +58,9 @@ XMR3 LVL1 VCM VDD VDD sg13_lv_pmos w=0.8128u l=9u ng=1 as=0.2764e-12 ad=0.2764e-
 XMLV1 LVL1 LVL1 VSS VSS sg13_hv_nmos w=9.6u l=1u ng=1 as=3.264e-12 ad=3.264e-12 ps=19.88e-6 pd=19.88e-6 $ one M2 finger, sets the stage-1 target
 
 * holding gate: a copy of the stage-1 level with a follower's Vgs on top
-* At ss_cold the load gate sits below the first-stage output, MR6 starves and MPBS is fully on,
-* which is harmless because the replica cascode's drain is then already low.
-XMR6 VLS VCM VDD VDD sg13_lv_pmos w=0.2032u l=9u ng=1 as=0.06909e-12 ad=0.06909e-12 ps=1.086e-6 pd=1.086e-6 $ 0.3 uA
+* At ss_cold the load gate sits 87 mV below the first-stage output, so MR6 starves and MPBS just
+* conducts. PBD then reads 2.7 mV low, 0.3 mV lower than without MPBS.
+XMR6 VLS VCM VDD VDD sg13_lv_pmos w=0.2032u l=9u ng=1 as=0.06909e-12 ad=0.06909e-12 ps=1.086e-6 pd=1.086e-6 $ 0.4 uA at ff_hot; 30 mV at PBX moves PBD only 1 mV
 XMLS VLS VLS LVX VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 $ MPBS's density
 XMLV2 LVX LVX VSS VSS sg13_hv_nmos w=2.88u l=1u ng=1 as=0.9792e-12 ad=0.9792e-12 ps=7.44e-6 pd=7.44e-6 $ an M2 finger's density
 
