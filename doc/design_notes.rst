@@ -135,6 +135,31 @@ two-to-one finger proportion (2.59 and 1.236 um) and made the diodes 1% narrower
 level at -4.0 mV at ff_hot, +4.7 mV at ss_cold and +1.2 mV at tt. With 0.125 pF the phase-1
 margin was 56 to 57 degrees, so we used 0.15 pF.
 
+OTA2's replica rows
+-------------------
+
+When OTA2 was rebuilt as OTA1 at a tenth of its width, its twin and cascode replicas ended up 4 to
+6 mV above the fold nodes, where OTA1's sit within 0.2 mV. The fixed-bias replica MR1 had become
+one 0.32 um finger against the input pair's 0.65 um fingers, and the narrow finger ran 9% denser
+(0.48 against 0.44 uA at tt). The fixed sinks copy it fourfold, so the fold cascodes carried 9% more
+than their bias diode and needed 4.6 mV more Vgs, which pulled the fold nodes down. We made MR1 one
+whole input finger and the fixed-bias diode two sink fingers, at the same currents. The twin row
+went from 5.1 to 1.5 mV at tt and from 6.1 to 0.9 mV at ff_hot, the cascode row from 4.7 to 1.1 and
+from 6.2 to 1.0 mV. A replica must use the finger width of the device it copies, not only its total
+width.
+
+The load replica then read 8.4 mV at ff_hot, the same error as OTA1's: its cascode's drain sits at
+the load gate, 0.28 V above the first-stage output, while the fold cascodes' drains sit at the
+output, and a gds/gm of 0.03 turns that into the whole offset. A follower (MPBS) now sits between
+the load diode and the replica cascode, with its gate one follower Vgs above a copy of the
+stage-1 level, so the cascode's drain stays within 2 mV of the first-stage output at ff_hot. The
+row reads 0.05 mV at ff_hot, -0.45 at tt and -2.7 at ss_cold, where the load gate sits 87 mV below
+the first-stage output and the follower simply conducts. The branch adds about 0.2 uA. The fold
+nodes now sit about 5 mV higher, which leaves the fold cascodes 63.7 mV of headroom at ff_hot
+instead of 69.0 (development runs of ota2_gain and ota2_loop, 2026-12-26 09:10 to 09:45 UTC; phase
+margins 67.3 degrees or more). OTA1's load row has the same cause; the follower is not drawn into
+OTA1 yet.
+
 Common-mode oscillation from the feedforward mirror
 ---------------------------------------------------
 
