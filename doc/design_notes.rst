@@ -381,6 +381,18 @@ loop_test stopped 16 ns after a rising edge, where the comparator starts to eval
 names node inp. The comparator's regeneration is the fastest event in the loop, and it is where we
 would look first for a remedy in the circuit.
 
+In sign-off run E (merged OTA1 netlist, OTA2 with its replica repair) loop_test at tt stopped at
+22.0 us, mismatch sample 4 at 138.2 us and loop_normal at 15.2 us, each 0.507 of a clock after the
+rising edge, so 7 ns after the falling CLK edge. The stop of make overload at tt (130.4 us) fell
+there too, naming node vrefp. The int_startup and overload runs at ss_cold stopped at 0.39 us,
+while the supply ramps. At that moment the comparator
+enters its reset: the tail switch opens while XR3 and XR4 pull the pair's drains to VSS, so the
+tail node is left between an open switch and two input devices that turn off as it falls. That is
+the pattern of the known trace, a stack node between two devices that are off, where PSP103 has no
+voltage limiting. We have not tried a remedy yet. The first one we would try is a small switch
+that holds the tail at a defined voltage through the reset, judged on full runs at every corner and
+sample.
+
 Operating points found only by the transient fallback
 -----------------------------------------------------
 

@@ -21,7 +21,9 @@ switched-capacitor network (loris_int1_sc: Cs1 and Ci1 as 0.5 pF unit arrays in 
 with a dummy ring, and the switches), the OTA (loris_ota1: the input pair and its twins as one
 two-dimensional common-centroid quad with dummies, each bulk-driven load group in its own n-well)
 and the assembled loris_int1. The benches simulate the extracted leaves, with the wiring that the
-assembled cell's extraction adds between them.
+assembled cell's extraction adds between them. Magic writes every finger of the OTA as its own
+transistor, so the benches take its extraction with each device's fingers merged into one
+multi-finger device (`make extracted`), which signoff matches against the schematic in every run.
 
 ![Integrator 1 as drawn](doc/loris_int1.png)
 
@@ -62,63 +64,74 @@ The controller pins (LONG, SDO, SDO_VALID) come with the controller, which is no
 
 ## Results
 
-The sign-off run of this landing (run D: `.ci/run` in a clean clone of commit edbc00f with an empty
-HOME, started 2026-12-26 04:29 UTC) had not finished when these figures were written: its
-whole-loop benches were still running at reltol 1e-4. The figures below marked run D come from the
-benches of run D that had finished, read from their logs; the others come from the development runs
-named. Every OTA1 figure is on the drawn and extracted OTA, and int1_settle runs the extracted
-network, OTA and the wiring that the assembled integrator's extraction adds. A row is met only where
-the worst figure lies within the limit at every corner it is run at.
+The sign-off run of this landing is run E: `.ci/run` in a clean clone of commit d578e55 with an
+empty HOME, started 2026-12-26 10:02 UTC. It ended green in 4180 s, with SIGNOFF OPEN for
+signoff/loris.toml (every failing item is in signoff/pending) and SIGNOFF PASS for
+signoff/loris_int1.toml. Every OTA1 figure is on the drawn and extracted OTA, and int1_settle and
+the whole loop run the extracted network and OTA with the wiring of the assembled integrator. A row
+is met only where the worst figure lies within the limit at every corner it is run at.
 
 | Row | Limit | Worst figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | sndr, dr and their mismatch and stretch rows | 74 / 80 dB | none | | model, not built | | pending |
-| ota1_gain | ≥ 60 dB | 76.8 dB | ff_hot | extracted | D | met |
-| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 77.9 dB | tt | extracted | D | met |
-| int1_settle | ≤ 250 ns | 186.2 ns | ss_cold | extracted | D | met |
-| ota1_stability | ≥ 55° | 60.3° | ff_hot | extracted | D | met |
-| ota2_stability | ≥ 55° | 71.1° | ss_cold | schematic | D | met |
-| bias_startup | ≤ 10 µs | 0.52 µs | ss_cold, 1 µs ramp | schematic | C | met |
-| test_count, test_count_mismatch | 93 to 99 | none: tt stopped at 64.0 us; the other corners and samples unfinished after 56 minutes | | extracted | D | tool rows |
+| ota1_gain | ≥ 60 dB | 76.8 dB | ff_hot | extracted | E | met |
+| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 78.5 dB | tt | extracted | E | met |
+| int1_settle | ≤ 250 ns | 185.2 ns | ss_cold | extracted | E | met |
+| ota1_stability | ≥ 55° | 60.7° | ff_hot | extracted | E | met |
+| ota2_stability | ≥ 55° | 70.9° | ss_cold | schematic | E | met |
+| bias_startup | ≤ 10 µs | 0.52 µs | ss_cold | schematic | E | met |
+| test_count | 93 to 99 | 97 at ss_cold and ff_hot; tt stopped at 22.0 µs | | extracted | E | tool row |
+| test_count_mismatch | 93 to 99, 4 samples | 95, 95, 96; sample 4 stopped at 138.2 µs | tt | extracted | E | tool row |
 | model_agreement | ≤ 2 | none | | model, not built | | pending |
-| normal_count | 37 to 43 | none: unfinished after 46 minutes | tt | extracted | D | tool row |
-| power | ≤ 270 µW | none yet (about 240 µW by the currents added to run C's 228.7) | tt | extracted | D (running) | tool row |
+| normal_count | 37 to 43 | none: stopped at 15.2 µs; 42 in loop_overload's count at -0.15 V | tt | extracted | E, overload | tool row |
+| power | ≤ 270 µW | none in loop_normal; 240.4 µW in loop_overload at -0.15 V | tt | extracted | E, overload | tool row |
 | ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | none | | controller, not built | | pending |
 
-The project's own rows on OTA1 and OTA2, from run D where it had finished:
+The project's own rows, all from run E:
 
-| Row | Limit | Worst figure | Corner | Source | Run | Status |
-|---|---|---|---|---|---|---|
-| ota1_stage1_level, ota1_stage2_level | ±20 mV | 2.1, 2.6 mV | ff_hot, ss_cold | extracted | D | met |
-| ota1_headroom_pos, _neg | ≥ 60 mV | 60.8, 71.7 mV | ff_hot | extracted | D | met |
-| ota1_replica_twin, _cascode | ±5 mV | -1.6, 0.9 mV | ff_hot, ss_cold | extracted | D | met |
-| ota1_replica_load | ±5 mV | 8.4 mV | ff_hot | extracted | D | unmet |
-| ota1_stage1_level_mismatch | ±20 mV, 3σ of 16 | 11.9 mV | tt | extracted | D | met |
-| ota1_stage2_level_mismatch | ±20 mV, 3σ of 16 | 22.2 mV | tt | extracted | D | unmet |
-| ota1_headroom_mismatch_pos, _neg | ≥ 60 mV, 3σ of 16 | 70.1, 79.3 mV | tt | extracted | D | met |
-| ota1_well_forward | ≤ 0.3 V | 0.15 V | ff_hot | extracted | D | met |
-| ota1_stability_p1 | ≥ 55° | 58.7° | ff_hot | extracted | D | met |
-| ota1_cm_loop_p1, _p2 | ≤ 0.5 | 0.32, 0.16 | ff_hot | extracted | development, 04:20 UTC | met |
-| ota1_noise_dr (estimate) | ≥ 80 dB | 78.7 dB at tt (77.0 at ff_hot on the schematic, run C) | tt | extracted | development, 04:05 UTC | unmet |
-| ota2_stage1_level, ota2_stage2_level | ±10 mV | 4.7, -4.0 mV | ff_hot | schematic | development, 03:20 UTC | met |
-| ota2_headroom_pos, _neg | ≥ 60 mV | 69 mV | ff_hot | schematic | development, 03:20 UTC | met |
-| ota2_replica_twin, _load, _cascode | ±5 mV | 6.1, 7.9, 6.2 mV | ff_hot | schematic | development, 03:20 UTC | unmet |
-| ota2_stability_p1 | ≥ 55° | 67.8° | ff_hot | schematic | D | met |
-| int1_settle_ss_hot | ≤ 250 ns | 155.9 ns | ss_cold, 85 C | extracted | development, 04:28 UTC | met |
-| select_overlap, select_hold, decisions_wrong | 0, ≥ 1, 0 | 0, 1, 0 | tt | schematic | development, 03:00 UTC | met |
-| bs_valid | ≤ 10 ns | 0.49 ns | tt | schematic | development, 03:00 UTC | met |
-| int_startup_level, int_startup_well, overload_recovery | | none yet | | extracted | D (running) | tool rows |
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| ota1_stage1_level, ota1_stage2_level | ±20 mV | 2.1, 2.6 mV | ff_hot, ss_cold | extracted | met |
+| ota1_headroom_pos, _neg | ≥ 60 mV | 60.7, 71.7 mV | ff_hot | extracted | met |
+| ota1_replica_twin, _cascode | ±5 mV | -1.6, 0.9 mV | ff_hot, ss_cold | extracted | met |
+| ota1_replica_load | ±5 mV | 8.35 mV | ff_hot | extracted | unmet |
+| ota1_stage1_level_mismatch | ±20 mV, 3σ of 16 | 18.4 mV | tt | extracted | met |
+| ota1_stage2_level_mismatch | ±20 mV, 3σ of 16 | 28.4 mV | tt | extracted | unmet |
+| ota1_headroom_mismatch_pos, _neg | ≥ 60 mV, 3σ of 16 | 67.2, 77.5 mV | tt | extracted | met |
+| ota1_well_forward | ≤ 0.3 V | 0.15 V | ff_hot | extracted | met |
+| ota1_stability_p1 | ≥ 55° | 59.1° | ff_hot | extracted | met |
+| ota1_cm_loop_p1, _p2 | ≤ 0.5 | 0.32, 0.16 | ff_hot | extracted | met |
+| ota1_cm_loop_p1_mismatch, _p2_mismatch | ≤ 0.5, 3σ of 16 | 0.31, 0.15 | tt | extracted | met |
+| ota1_noise_dr (a .noise estimate) | ≥ 80 dB | 77.5 dB | ff_hot | extracted | unmet |
+| ota2_stage1_level, ota2_stage2_level | ±10 mV | 2.5, 4.7 mV | ff_hot, ss_cold | schematic | met |
+| ota2_headroom_pos, _neg | ≥ 60 mV | 63.7, 63.6 mV | ff_hot | schematic | met |
+| ota2_replica_twin, _load, _cascode | ±5 mV | 2.1, -2.7, 1.6 mV | ss_cold | schematic | met |
+| ota2_stability_p1 | ≥ 55° | 67.3° | ff_hot | schematic | met |
+| int1_settle_ss_hot | ≤ 250 ns | 156.2 ns | ss_cold, 85 C | extracted | met |
+| OTA1 and OTA2 phase margins at ff, -40 C and ss, 85 C | ≥ 55° | 60.4° | ff_hot, -40 C | extracted, schematic | met |
+| select_overlap, select_hold, decisions_wrong, sel_decode | 0, ≥ 1, 0, 0 | 0, 1, 0, 0 | every corner | schematic | met |
+| bs_valid | ≤ 10 ns | 0.69 ns | ss_cold | schematic | met |
+| bottom_plate_delay_min, _max, phase_nonoverlap | ≥ 3, ≤ 5, ≥ 0.2 ns | 3.57, 4.59, 0.53 ns | tt, ss_cold, ff_hot | schematic | met |
+| int_startup_level, int_startup_well | ≤ 10 mV, ≤ 0.3 V | 5.9 mV, 0.25 V; ss_cold stopped at 0.39 µs | ff_hot, tt | extracted | tool rows |
+
+Overload recovery runs outside CI (`make overload`, signoff/long/loris_long.toml, started
+2026-12-26 08:57 UTC, with OTA2 as it was before its replica repair). After 50 clocks of -0.5 V the
+loop counted 42, 42 and 43 at tt, ss_cold and ff_hot (overload_recovery_neg, 37 to 43, met). After
++0.5 V it counted 40 at ff_hot, and the runs at tt and ss_cold stopped at 130.4 and 0.39 µs.
 
 The drawn integrator (signoff/loris_int1.toml) passes DRC, LVS and extraction for loris_int1_sc,
-loris_ota1 and the assembled loris_int1 (areas 32,644, 80,972 and 140,140 um2), and LVS catches
+loris_ota1 and the assembled loris_int1 (areas 32,644, 80,972 and 140,140 µm²), and LVS catches
 both planted layout faults (swapped plates, summing nodes on the wrong OTA inputs). Our own rule
 script finds no LU.b or wide-metal spacing violation on the three cells. The planted fault on the
 bit register's clock edge is caught by decisions_wrong; the planted NAND latch no longer changes
 any figure (signoff/pending).
 
-Whole-loop transients stop with "timestep too small" in ngspice-45, and at reltol 1e-3 the ones
-that finished carried bits that the simulator had flipped between clock edges (design notes). The
-loop benches now run at reltol 1e-4. In run D loop_test at tt stopped at 64.0 us, at a comparator clock edge, and the six other loop_test runs and loop_normal had run 45 to 56 minutes without a stop when run D was ended with the session.
+Whole-loop transients still stop with "timestep too small" in ngspice-45. In run E five of the
+eight loop_test and loop_normal runs and two of the three int_startup runs ran through. Every stop
+after the supply ramp fell 7 ns after a falling CLK edge, where the comparator resets (design
+notes). loop_test, ota2_gain and
+int_startup reach their first operating point only through ngspice's transient fallback (a note of
+run E). These are transient benches that start from a supply ramp or a reset.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. `make test` prints that list.
@@ -140,6 +153,8 @@ make layout      # loris_int1_sc, loris_ota1 and loris_int1 into build/layout by
 make layout-rules layout-rules-test  # LU.b and wide-metal spacing on the drawn cells, and on small cases
 make layout-wiring layout-wiring-test  # loris_int1's wire capacitors against its extraction, and small cases
 make crossings   # each block's shortest bench at the crossings of the ranges, outside CI
+make overload    # overload recovery, both polarities at every corner, outside CI (about an hour)
+make extracted   # loris_ota1's extraction with its fingers merged, as the benches simulate it
 make loop-stop   # the whole-loop simulator stop in 10 s; passes only on a simulator that runs it through
 ```
 
@@ -148,12 +163,12 @@ is not part of CI: ngspice-45 stops on it by design of the case (design notes).
 
 ## Run times
 
-Run C (2026-12-26 00:10 UTC, schematic OTA, whole loop at reltol 1e-3) took 2285 s in all. In run D
-the 19 extracted ota1_gain runs took about 16 minutes each, eight at a time, which alone is about
-50 minutes of the run, and the whole-loop benches at reltol 1e-4 take far longer than the 10
-minutes aimed at: a 40 us stretch of loop_normal took 11 minutes alone in a development run, so a
-full loop_test takes about 45 minutes. CI no longer fits the 30 minutes aimed at (loop_runtime in
-signoff/pending).
+Run E took 4180 s in all, 4021 s of it in the transistor rows, on eight cores. The whole-loop runs
+dominate: loop_test took 40 to 54 minutes a run where it ran through (eight runs sharing eight
+cores), against the 10 minutes aimed at (loop_runtime in signoff/pending), and int_startup 11 to 12
+minutes a corner. ota1_gain takes about 5 minutes a run on the extracted OTA with its fingers merged
+(16 minutes finger by finger), ota1_noise 30 s, ota1_cm_loop 45 s, the comparator bench 2 minutes
+and clk_phases 9 minutes. Overload recovery, at about an hour a run, is a make target outside CI.
 
 ## Layout of the repository
 
