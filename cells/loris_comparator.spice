@@ -20,9 +20,6 @@ XR1 outa clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XR2 outb clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XR1
 XR3 xa clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears the pair's drains, so no memory of the last bit
 XR4 xb clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XR3
-* Without XR5 the tail floats through the reset, between the open switch and an input pair that
-* turns off as it falls, and the whole-loop transients stopped just there.
-XR5 tail clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the tail at VSS, so no comparator node floats
 
 * The latch's inputs load the core differently in each latch state, which alone was worth more
 * than 1 mV of alternating offset. Buffers that always start from the same state isolate them.
