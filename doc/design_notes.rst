@@ -389,9 +389,17 @@ while the supply ramps. At that moment the comparator
 enters its reset: the tail switch opens while XR3 and XR4 pull the pair's drains to VSS, so the
 tail node is left between an open switch and two input devices that turn off as it falls. That is
 the pattern of the known trace, a stack node between two devices that are off, where PSP103 has no
-voltage limiting. We have not tried a remedy yet. The first one we would try is a small switch
-that holds the tail at a defined voltage through the reset, judged on full runs at every corner and
-sample.
+voltage limiting.
+
+We then held the tail at VSS through the reset with a small NMOS and ran sign-off run F (clean
+clone of commit 8cd7ec6, 2026-12-26 11:18 UTC). No whole-loop run stopped at the reset edge:
+loop_test counted 97 at tt and ff_hot and 95, 96 and 96 for samples 1, 3 and 4, and loop_normal ran
+through for the first time, with a count of 40 and 241.1 uW. But loop_test at ss_cold stopped at
+56.7 us, 16 ns after a rising edge where the comparator starts to evaluate, sample 2 stopped at
+0.27 us while the supply ramps, and ota2_loop at ff_hot, which carries the comparator as its load
+and ran through before, stopped at 12.7 us at node xbias.vp. Run F failed on that last stop, so we
+took the change out again. It is the lead for the next landing, judged again on full runs, with
+the ota2_loop stop shown to be the simulator's.
 
 Operating points found only by the transient fallback
 -----------------------------------------------------

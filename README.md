@@ -65,7 +65,9 @@ The controller pins (LONG, SDO, SDO_VALID) come with the controller, which is no
 ## Results
 
 The sign-off run of this landing is run E: `.ci/run` in a clean clone of commit d578e55 with an
-empty HOME, started 2026-12-26 10:02 UTC. It ended green in 4180 s, with SIGNOFF OPEN for
+empty HOME, started 2026-12-26 10:02 UTC. The commits after it change only the documents and
+signoff/pending, and a comparator change that was made, run (run F) and reverted, so the circuits
+are those of run E. Run E ended green in 4180 s, with SIGNOFF OPEN for
 signoff/loris.toml (every failing item is in signoff/pending) and SIGNOFF PASS for
 signoff/loris_int1.toml. Every OTA1 figure is on the drawn and extracted OTA, and int1_settle and
 the whole loop run the extracted network and OTA with the wiring of the assembled integrator. A row
@@ -129,9 +131,10 @@ any figure (signoff/pending).
 Whole-loop transients still stop with "timestep too small" in ngspice-45. In run E five of the
 eight loop_test and loop_normal runs and two of the three int_startup runs ran through. Every stop
 after the supply ramp fell 7 ns after a falling CLK edge, where the comparator resets (design
-notes). loop_test, ota2_gain and
-int_startup reach their first operating point only through ngspice's transient fallback (a note of
-run E). These are transient benches that start from a supply ramp or a reset.
+notes). A comparator that holds its tail at VSS through the reset was tried in sign-off run F and
+taken out again, because ota2_loop then stopped at ff_hot. loop_test, ota2_gain and int_startup
+reach their first operating point only through ngspice's transient fallback (a note of run E).
+These are transient benches that start from a supply ramp or a reset.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. `make test` prints that list.
@@ -176,7 +179,7 @@ and clk_phases 9 minutes. Overload recovery, at about an hour a run, is a make t
 |---|---|
 | cells/ | one SPICE subcircuit per block; loris_int1, loris_int2 and loris_top are plain parents |
 | benches/ | ngspice decks, one per bench of signoff/loris.toml |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations and the pending list; crossings/ and long/ hold the configurations that run outside CI |
 | layout/ | the Magic scripts that draw loris_int1_sc, loris_ota1 and loris_int1, our rule and wiring scripts, the PNG writer |
 | tests/cases/ | decks and generators the project wrote for its checks |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
