@@ -79,6 +79,8 @@ def merged_line(fingers):
             words.append(f"w={width:.6g}")
         elif key in JUNCTION:
             words.append(f"{key}={total[key]:.6g}")
+        elif key in ("ng", "m"):
+            continue
         else:
             words.append(f"{key}={value}")
     words.append(f"ng={len(fingers)}")
