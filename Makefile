@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload
+.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload cosim ctrl-cosim-test ctrl-bench ctrl-flow
 
 all: test
 
@@ -47,7 +47,8 @@ loop-stop:
 	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
 # every configuration, then the open items; the drawn cells and their rule checks come first
-test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring merge-fingers-test extracted
+test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring merge-fingers-test extracted \
+      cosim ctrl-cosim-test
 	@mkdir -p $(LOG)
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
@@ -64,6 +65,29 @@ test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "signoff: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0 -a $$passed -gt 0
+
+# the controller as d_cosim loads it beside a transistor loop
+COSIM := build/cosim
+CTRL_RTL := rtl/loris_ctrl.sv rtl/loris_ctrl_cosim.sv
+cosim: $(COSIM)/loris_ctrl_cosim.vvp $(COSIM)/.spiceinit
+$(COSIM)/loris_ctrl_cosim.vvp: $(CTRL_RTL)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ $(CTRL_RTL)
+$(COSIM)/.spiceinit:
+	@mkdir -p $(COSIM)
+	@echo "set num_threads=1" > $@
+
+# the d_cosim view and its serial readout on ideal sources with a BS pattern of known count
+ctrl-cosim-test: cosim
+	@SPICE_USERINIT_DIR=$(COSIM) ngspice -b tests/cases/ctrl_cosim.sp > $(COSIM)/ctrl_cosim.log 2>&1; \
+	grep -h '^serial_count = \|^ctrl readout: \|^ctrl_cosim: ' $(COSIM)/ctrl_cosim.log; \
+	grep -q '^ctrl_cosim: pass' $(COSIM)/ctrl_cosim.log
+
+# the controller's testbench and its stock flow, outside signoff
+ctrl-bench:
+	tclsh tests/ctrl/run.tcl build/ctrl
+ctrl-flow:
+	tclsh flow/loris_ctrl/run.tcl build/ctrl_flow
 
 # the gain benches' readings on amplifiers of known gain
 gain-check:
