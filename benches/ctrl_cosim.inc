@@ -1,7 +1,7 @@
 * loris_ctrl in d_cosim, on the analog nodes clk, rst_n, test, long, bs, sdo and sdo_valid
 * The including deck sets the parameter vdd and gives the d_cosim model loris_ctrl_vvp, with
-* simulation="ivlng" and sim_args naming build/cosim/loris_ctrl_cosim.vvp (make cosim) as seen from
-* the folder that ngspice runs in.
+* simulation="ivlng" and sim_args naming build/cosim/loris_ctrl_cosim.vvp (make cosim) from the
+* folder that ngspice runs in, which is $ROOT/build/cosim/loris_ctrl_cosim.vvp in a signoff deck.
 
 * inputs at half the supply; the bridges keep their 1 ns delays
 actrl_in [clk rst_n test long bs] [ctrl_clk ctrl_rst_n ctrl_test ctrl_long ctrl_bs] ctrl_adc

@@ -60,7 +60,70 @@ both the DAC selects and BS, so the bit fed back is always the bit sent out.
 | SEL1, SEL0 | in | test input: 00 and 11 short, 01 +half scale, 10 -half scale |
 | BS | out | bitstream, registered on the falling CLK edge |
 
-The controller pins (LONG, SDO, SDO_VALID) come with the controller, which is not built yet.
+The controller pins (LONG, SDO, SDO_VALID) belong to loris_ctrl, below. loris_top's subcircuit
+carries the analog pins only, and a whole-loop deck adds the controller through its d_cosim view.
+
+## Test controller
+
+The test controller (rtl/loris_ctrl.sv) lets a production tester read the count of the test mode
+without capturing the bitstream. We number the rising CLK edges after RST_N rises with TEST high as
+1, 2, 3 and so on. The controller waits 32 clocks for the loop to settle, counts the ones of BS at
+edges 33 to 160 (LONG low) or 33 to 1056 (LONG high), and then shifts the 11-bit count out on SDO,
+MSB first. BS is registered on the falling CLK edge, so the controller samples it on the rising
+edge, and it counts the same bits as loop_test, which reads BS a quarter period after edges 33 to
+160. The outputs change just after a rising edge, so the tester reads each bit at the next rising
+edge, exactly as a flip-flop on SDO would.
+
+| Rising CLK edge, LONG low (high) | SDO_VALID | SDO |
+|---|---|---|
+| 1 to 32 | low | low |
+| 33 to 160 (33 to 1056) | low | low, BS counted at each edge |
+| 161 to 171 (1057 to 1067) | high when read | count bits 10 down to 0 |
+| 172 on (1068 on) | low | low |
+
+For example, a count of 97 (00001100001) is read as a one at edges 165, 166 and 171.
+
+| Event | Behaviour |
+|---|---|
+| LONG | sampled once, at edge 32; a change later in the sequence is ignored until the next one |
+| TEST low at a rising edge | the controller returns to the start at that edge with both outputs low; the first rising edge that finds TEST high again is edge 1 of a new sequence |
+| RST_N low | asynchronous reset, both outputs low at once; the first rising edge after RST_N rises with TEST high is edge 1 |
+| End of the shift | idle with both outputs low until RST_N or TEST starts a new sequence |
+
+Both outputs are low whenever no bit is being shifted out, including during reset and while TEST
+is low, and neither is ever unknown in Icarus once RST_N has been low.
+
+The testbench (tests/ctrl, `make ctrl-bench`) checks both outputs at every rising edge against its
+own scoreboard of the operation above, and compares every received count with its own count of
+the BS it drove. BS comes from seeded random patterns of many densities, all ones and all zeros in
+both windows, and the real-number modulator model at several inputs. RST_N is pulsed in the
+settle, the count and the shift, LONG changes before, during and after a count, TEST goes low at
+each stage, and 24 seeded random sequences are each cut at a random edge by one of the three. The
+bench prints failures, unknown_outputs (any X or Z on either output at a clock edge after RST_N
+first fell) and the number of checks. The planted fault tests/faults/ctrl_window_off_by_one.patch
+lets the short window end one clock late.
+
+The stock OpenROAD flow takes loris_ctrl to a routed 115 µm by 115 µm die (flow/loris_ctrl,
+`make ctrl-flow`), timed at the slow and fast Liberty corners with a 5% derate. BS is constrained
+against the falling CLK edge and the tester pins at a fifth of the period.
+
+For a whole-loop deck, `make cosim` compiles the controller with a wrapper (rtl/loris_ctrl_cosim.sv)
+that packs its pins into one input and one output vector, because the d_cosim shim reorders ports.
+A signoff deck defines the model, with the compiled file under $ROOT because each run has its own
+folder, and includes the bridges and the readout:
+
+```
+.model loris_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/loris_ctrl_cosim.vvp"]
+.include benches/ctrl_cosim.inc
+.include benches/ctrl_readout.inc
+```
+
+benches/ctrl_cosim.inc bridges the nodes clk, rst_n, test, long and bs at half the supply and
+drives sdo and sdo_valid, each with 10 fF. benches/ctrl_readout.inc must follow the .control block
+that runs the transient. It reads SDO at every rising edge where SDO_VALID is high and prints
+serial_count, or an error and no figure for a missing, short or second shift. `make
+ctrl-cosim-test` runs tests/cases/ctrl_cosim.sp, a deck of ideal sources whose BS holds 97 ones at
+edges 33 to 160 and ones outside them, so a window one clock early or late reads 98.
 
 ## Results
 
@@ -87,7 +150,9 @@ is met only where the worst figure lies within the limit at every corner it is r
 | model_agreement | ≤ 2 | none | | model, not built | | pending |
 | normal_count | 37 to 43 | none: stopped at 15.2 µs; 42 in loop_overload's count at -0.15 V | tt | extracted | E, overload | tool row |
 | power | ≤ 270 µW | none in loop_normal; 240.4 µW in loop_overload at -0.15 V | tt | extracted | E, overload | tool row |
-| ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | | none | | controller, not built | | pending |
+| ctrl_bench, ctrl_reset | 0, 0 | 0 failures in 30004 checks, 0 unknown, with a stand-in for the model | | RTL | signoff sim | pending: the model is not in the tree |
+| ctrl_setup, ctrl_hold | ≥ 0 ns | 476.48, 0.20 ns | slow and fast Liberty | routed | signoff sim | met |
+| ctrl_route | 0 | 0 | | routed | signoff sim | met |
 
 The project's own rows, all from run E:
 
@@ -147,6 +212,8 @@ part is built the run ends in SIGNOFF OPEN, which lists the open items.
 
 The drawn network needs Magic, and our own rule script needs KLayout's Python module
 (`$PYTHON_EXE`).
+The controller needs Icarus Verilog (with ngspice's ivlng library for the d_cosim view) and the
+stock OpenROAD flow under `$FLOW_HOME`.
 
 ```
 make loop        # whole-loop transient at tt, test mode at +half scale: count, density and power
@@ -159,6 +226,10 @@ make crossings   # each block's shortest bench at the crossings of the ranges, o
 make overload    # overload recovery, both polarities at every corner, outside CI (about an hour)
 make extracted   # loris_ota1's extraction with its fingers merged, as the benches simulate it
 make loop-stop   # the whole-loop simulator stop in 10 s; passes only on a simulator that runs it through
+make ctrl-bench  # the controller's testbench in Icarus, into build/ctrl
+make ctrl-flow   # the controller through the stock flow, into build/ctrl_flow (about 2 minutes)
+make cosim       # the controller as d_cosim loads it, into build/cosim
+make ctrl-cosim-test  # the d_cosim view and its readout on ideal sources
 ```
 
 `make loop` exits 0 when the transient runs through, whatever the model rows say. `make loop-stop`
@@ -181,6 +252,9 @@ and clk_phases 9 minutes. Overload recovery, at about an hour a run, is a make t
 | benches/ | ngspice decks, one per bench of signoff/loris.toml |
 | signoff/ | the locked limits, the configurations and the pending list; crossings/ and long/ hold the configurations that run outside CI |
 | layout/ | the Magic scripts that draw loris_int1_sc, loris_ota1 and loris_int1, our rule and wiring scripts, the PNG writer |
+| rtl/ | the test controller and its d_cosim wrapper |
+| flow/ | the controller's stock-flow configuration, constraints and script |
+| tests/ctrl/ | the controller's testbench and its script |
 | tests/cases/ | decks and generators the project wrote for its checks |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review, design notes and the layout picture |
