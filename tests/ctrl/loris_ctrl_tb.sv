@@ -44,7 +44,7 @@ module loris_ctrl_tb;
 
     assign bs = (source == MODEL) ? bs_model : bs_pattern;
 
-    // clock, rising at whole periods
+    // clock, 50% duty
     initial forever begin
         #(PERIOD / 2) clk = 1'b1;
         #(PERIOD / 2) clk = 1'b0;
