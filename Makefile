@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload
+.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload spectrum-test model-test model-sweep
 
 all: test
 
@@ -47,7 +47,7 @@ loop-stop:
 	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
 # every configuration, then the open items; the drawn cells and their rule checks come first
-test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring merge-fingers-test extracted
+test: spectrum-test model-test gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring merge-fingers-test extracted
 	@mkdir -p $(LOG)
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
@@ -64,6 +64,20 @@ test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "signoff: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0 -a $$passed -gt 0
+
+# spectrum.py on synthetic bitstreams of known SNDR and DR, and on bad input
+TCLSH ?= tclsh
+spectrum-test:
+	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) tests/spectrum/test_spectrum.py build/spectrum_test
+
+# the model on the ideal and realistic sets, its 1/f generator and bad parameter files (about 4 minutes)
+model-test:
+	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHON_EXE=$(PYTHON) $(TCLSH) tests/model/model_test.tcl build/model_test
+
+# SNDR against input level for the datasheet, from one parameter file (about 8 minutes)
+model-sweep:
+	@test -n "$(PARAMS)" || { echo "model-sweep: give PARAMS=FILE"; exit 1; }
+	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHON_EXE=$(PYTHON) $(TCLSH) model/run_sweep.tcl $(PARAMS) build/model_sweep
 
 # the gain benches' readings on amplifiers of known gain
 gain-check:

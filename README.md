@@ -139,6 +139,113 @@ These are transient benches that start from a supply ramp or a reset.
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. `make test` prints that list.
 
+## Model
+
+The SNDR and dynamic range rows come from a real-number SystemVerilog model of the loop
+(model/loris_modulator.sv), run in Icarus Verilog, because a 2^17-clock record is far beyond a
+transistor transient. The model is updated once a clock. At the rising CLK edge the comparator
+decides v = ±1 on y2 plus its offset, the bit is registered on the falling edge as BS, and in
+phase 2 both integrators take their charge with the bit on the DAC. With u the input sampled at the
+end of phase 1, A the OTA gain read from the gain table at the ideal end value, p the summing-node
+parasitic over Ci and n the input-referred noise of the clock, the targets are
+
+```
+y1' = [y1 (1 + (1 + p1)/A1) + a1 (u + vos1 + n1 - v vref)] / (1 + (1 + p1 + a1)/A1)
+y2' = [y2 (1 + (1 + p2)/A2) + c2 (y1 + vos2 + n2) - b2 v vref] / (1 + (1 + p2 + c2 + b2)/A2)
+```
+
+which is charge conservation on the summing node with the OTA input at -y/A. Each output then moves
+toward its target with one pole (tau = 1/(2π UGF)) over t_settle_s and is slew limited, as in
+Malcovati et al., "Behavioral modeling of switched-capacitor sigma-delta modulators" (IEEE Trans.
+Circuits and Systems I, 2003). RST_N low clears both integrators and BS.
+
+The noise of each integrator is referred to its input and drawn once a clock:
+
+| Term | Per clock |
+|---|---|
+| kT/C (ktc_v2) and the sampled wide-band OTA noise (sampled_v2) | a Gaussian of the given variance |
+| OTA white noise of one-sided density S | a Gaussian of variance S fclk/2 |
+| OTA 1/f noise, S(f) = K/f | the sum of 12 first-order sources, two a decade from 1 Hz to 316 kHz, each of variance K ln √10 |
+
+The 1/f bank follows K/f within 0.1 dB from 20 Hz to 2 kHz (computed from the sources' spectra),
+and starts from its stationary spread, so no warm-up is needed. Every source has its own MRG32k3a
+uniform stream, seeded by splitmix64 from +seed=N (default 1) and the stream number, and Gaussians
+come from Box-Muller pairs of the same stream. A source of zero variance draws nothing.
+
+### Parameter file
+
+The model reads the file named by +params=FILE at time 0. Each line holds a name and its values in SI
+units, and # starts a comment. Every name is given exactly once except the gain rows, of which there
+must be at least 3 with strictly increasing output levels. A missing, repeated, unknown or
+unparsable name, a negative variance or a non-positive rate stops the model with $fatal.
+
+| Name | Meaning |
+|---|---|
+| corner, sample | corner name and mismatch sample (0 for none), printed only |
+| fclk_hz | clock frequency |
+| vref_v | VREFP - VREFN, the DAC level and full scale |
+| a1, c2, b2 | Cs1/Ci1, Cs2/Ci2, Cd2/Ci2 |
+| cp1_ratio, cp2_ratio | summing-node parasitic over Ci1 and Ci2 |
+| test_pos_v, test_neg_v | differential test input at SEL = 01 and 10 |
+| ota1_gain V DB | one gain row: differential output level and DC gain, linear in dB between rows, held beyond the ends |
+| ota1_offset_v | input-referred offset of integrator 1, with the switch charge injection |
+| ota1_ugf_hz, ota1_pm_deg | unity-gain frequency of the phase-2 loop, and its phase margin (printed only) |
+| ota1_slew_v_per_s | differential output slew rate |
+| ota1_noise_white_v2_hz, ota1_noise_flicker_v2 | white density (V²/Hz) and 1/f coefficient K (V²) |
+| ota1_sampled_v2, ktc1_v2 | per-clock variances of the sampled OTA noise and of kT/C |
+| ota2_... , ktc2_v2 | the same for integrator 2, referred to its Cs2 input |
+| comp_offset_v | comparator input-referred offset |
+| t_settle_s | settling time that each phase leaves after the non-overlap gaps |
+
+tests/cases/model/ideal.params is the ideal loop (200 dB gain, 1 THz UGF, no noise and no
+offsets). tests/cases/model/realistic.params holds figures near the noise budget of the
+architecture, so that every term of the model is in use. It is an estimate and not a corner.
+
+### Records and spectrum
+
+model/loris_record.sv is the Icarus top. It holds RST_N low for 8 clocks and numbers the rising
+CLK edges after RST_N rises from 1. BS is sampled on those edges.
+
+| Plusarg | Meaning |
+|---|---|
+| +params=FILE, +seed=N | as for the model |
+| +input=sine, +level_dbfs=X, +freq_hz=F | sine of amplitude vref·10^(X/20), so 0 dBFS is a full-scale sine |
+| +input=dc, +dc_v=X | a differential DC input (0 if not given) |
+| +input=test_pos, +input=test_neg | the test input test_pos_v or test_neg_v |
+| +samples=N, +bits=FILE, +settle=M | write BS of edges M+1 to M+N, one bit a line (M is 1024 if not given) |
+| +count_from=F, +count_clocks=C | print "count = N", the ones of BS on edges F to F+C-1, and y1 at edge F+C-1 |
+
+model/spectrum.py measures a record of 2^17 bits (the last 2^17 of the file), mapped to ±1, through
+a periodic Hann window. The power spectrum is scaled so that a tone's main lobe and the noise bins
+both sum to power, and a full-scale sine has a power of 0.5. With fs = 1.024 MHz each bin is
+7.8125 Hz wide.
+
+- The band is bins 2 to 256 (up to 2 kHz). Bin 0 is DC and bin 1 holds DC's Hann leakage, so an
+  offset never counts as noise.
+- For SNDR the signal is the largest band bin and two bins either side of it (the Hann main lobe).
+  Every other band bin is noise and distortion.
+- DR is 0.5 over the sum of all band bins of the idle record.
+
+```
+model/spectrum.py sndr BITS --fs 1.024e6 --band 2000    # sndr_db, signal_dbfs, signal_hz
+model/spectrum.py dr IDLE_BITS --fs 1.024e6 --band 2000 # dr_db, noise_dbfs
+```
+
+A missing or empty file, a line that is not 0 or 1, or fewer than 2^17 bits is an error (exit 1).
+
+### Runners
+
+The runners compile the model into their own folder and fail on any error of Icarus, the model or
+spectrum.py. The model bench calls the first two after writing the corner's parameter file.
+
+| Command | Prints |
+|---|---|
+| `model/run_records.tcl PARAMS DIR [SEED]` | sndr_db of the -3 dBFS 500 Hz sine (bin 64) and dr_db of the idle record, 2^17 clocks each after 1024 |
+| `model/run_count.tcl PARAMS DIR [SEED]` | model_count, the ones at +half scale over edges 33 to 160, and model_y1_end_v |
+| `model/run_sweep.tcl PARAMS DIR [SEED]` | SNDR against level, -80 to 0 dBFS (make model-sweep) |
+
+A record takes about 8 s with the ideal set and 40 s with every noise source in use.
+
 ## Set-up
 
 The project needs `signoff` (the sign-off command on this machine), ngspice 45 and the IHP SG13G2
@@ -159,7 +266,13 @@ make crossings   # each block's shortest bench at the crossings of the ranges, o
 make overload    # overload recovery, both polarities at every corner, outside CI (about an hour)
 make extracted   # loris_ota1's extraction with its fingers merged, as the benches simulate it
 make loop-stop   # the whole-loop simulator stop in 10 s; passes only on a simulator that runs it through
+make spectrum-test  # spectrum.py on synthetic bitstreams of known SNDR and DR, and on bad input
+make model-test     # the model on its ideal and realistic sets, its 1/f generator, bad parameter files
+make model-sweep PARAMS=FILE  # SNDR against input level, -80 to 0 dBFS, from one parameter file
 ```
+
+The model and its tests need Icarus Verilog (iverilog and vvp), tclsh, and NumPy in `$PYTHON_EXE`
+or python3.
 
 `make loop` exits 0 when the transient runs through, whatever the model rows say. `make loop-stop`
 is not part of CI: ngspice-45 stops on it by design of the case (design notes).
@@ -181,6 +294,8 @@ and clk_phases 9 minutes. Overload recovery, at about an hour a run, is a make t
 | benches/ | ngspice decks, one per bench of signoff/loris.toml |
 | signoff/ | the locked limits, the configurations and the pending list; crossings/ and long/ hold the configurations that run outside CI |
 | layout/ | the Magic scripts that draw loris_int1_sc, loris_ota1 and loris_int1, our rule and wiring scripts, the PNG writer |
-| tests/cases/ | decks and generators the project wrote for its checks |
+| model/ | the real-number model, its record top, the runners and spectrum.py |
+| tests/cases/ | decks, generators, parameter sets and bitstreams the project wrote for its checks |
+| tests/spectrum/, tests/model/ | the tests of spectrum.py and of the model |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review, design notes and the layout picture |
