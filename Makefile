@@ -70,11 +70,11 @@ TCLSH ?= tclsh
 spectrum-test:
 	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) tests/spectrum/test_spectrum.py build/spectrum_test
 
-# the model on the ideal and realistic sets, its 1/f generator and bad parameter files (about 4 minutes)
+# the model on the ideal and realistic sets, its 1/f generator and bad parameter files (about 5 minutes)
 model-test:
 	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHON_EXE=$(PYTHON) $(TCLSH) tests/model/model_test.tcl build/model_test
 
-# SNDR against input level for the datasheet, from one parameter file (about 8 minutes)
+# SNDR against input level for the datasheet, from one parameter file (about 12 minutes), outside CI
 model-sweep:
 	@test -n "$(PARAMS)" || { echo "model-sweep: give PARAMS=FILE"; exit 1; }
 	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHON_EXE=$(PYTHON) $(TCLSH) model/run_sweep.tcl $(PARAMS) build/model_sweep

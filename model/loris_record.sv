@@ -87,8 +87,9 @@ module loris_record;
 
     clock_number = 0;
     vin = input_v(clock_number);
+    // rst_n rises in the middle of phase 2, away from both edges of the model
     repeat (RESET_CLOCKS) @(negedge clk);
-    rst_n = 1'b1;
+    #(half_period_ns / 2.0) rst_n = 1'b1;
 
     count = 0;
     for (edge_number = 1; edge_number <= last_edge; edge_number++) begin

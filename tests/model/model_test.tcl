@@ -45,6 +45,21 @@ proc write_lines {path lines} {
     close $handle
 }
 
+# 1/f generator: 2^20 clocks of integrator 1's 1/f sample against the integral of K/f over 20 Hz
+# to 2 kHz. One record of this length scatters by about 0.25 dB. It is the longest run, so it goes
+# alongside the others and is read at the end.
+set flicker_k 1e-10
+set lines {}
+foreach line [lines_of $ideal] {
+    if {[string match "ota1_noise_flicker_v2 *" $line]} { set line "ota1_noise_flicker_v2 $flicker_k" }
+    lappend lines $line
+}
+write_lines $build/flicker.params $lines
+run_logged $build/flicker_compile.log iverilog -g2012 -o $build/flicker_record.vvp \
+    $root/model/loris_modulator.sv $here/flicker_record.sv
+set flicker_run [open |[list vvp -n $build/flicker_record.vvp +params=$build/flicker.params \
+    +samples=[expr {2 ** 20}] +out=$build/flicker.txt 2>@1] r]
+
 # Ideal set: count and SNDR against the ideal loop's difference equation
 set output [runner "ideal count" run_count.tcl $ideal $build/ideal_count]
 if {$output ne ""} {
@@ -90,23 +105,21 @@ if {$output ne ""} {
     report "realistic sndr" [expr {$sndr ne "" && $sndr < $dr}] "$sndr dB, under the dr"
 }
 
-# 1/f generator: 2^20 clocks of integrator 1's 1/f sample against the integral of K/f over 20 Hz
-# to 2 kHz. One record of this length scatters by about 0.25 dB.
-set flicker_k 1e-10
+# White OTA noise alone on the ideal set, whose density the realistic set leaves too small to see
+set white_density 1e-13
 set lines {}
 foreach line [lines_of $ideal] {
-    if {[string match "ota1_noise_flicker_v2 *" $line]} { set line "ota1_noise_flicker_v2 $flicker_k" }
+    if {[string match "ota1_noise_white_v2_hz *" $line]} { set line "ota1_noise_white_v2_hz $white_density" }
     lappend lines $line
 }
-write_lines $build/flicker.params $lines
-run_logged $build/flicker_compile.log iverilog -g2012 -o $build/flicker_record.vvp \
-    $root/model/loris_modulator.sv $here/flicker_record.sv
-run_logged $build/flicker_record.log vvp -n $build/flicker_record.vvp +params=$build/flicker.params \
-    +samples=[expr {2 ** 20}] +out=$build/flicker.txt
-set output [run_logged $build/flicker_power.log $python $here/flicker_power.py $build/flicker.txt --k $flicker_k]
-set error_db [value $output error_db]
-report "1/f power, 20 Hz to 2 kHz" [expr {$error_db ne "" && abs($error_db) <= 1.0}] \
-    "[value $output flicker_band_v2] V2 against [value $output integral_v2] V2, $error_db dB (within 1)"
+write_lines $build/white.params $lines
+set output [runner "white noise records" run_records.tcl $build/white.params $build/white_records]
+if {$output ne ""} {
+    set expected [expr {10 * log10(0.5 * 0.4 ** 2 / ($white_density * 1.024e6 / 2 * 255.0 / 65536))}]
+    set dr [value $output dr_db]
+    report "dr with white OTA noise alone" [expr {$dr ne "" && abs($dr - $expected) <= 1.0}] \
+        [format "%s dB against %.2f dB (within 1)" $dr $expected]
+}
 
 # Bad parameter files, each made from the ideal set, and the message each must give
 set ideal_lines [lines_of $ideal]
@@ -139,6 +152,17 @@ foreach {name path message} $bad {
     set good [expr {$failed && [string first $message $output] >= 0 && [value $output model_count] eq ""}]
     set detail [lsearch -inline [split $output "\n"] "*$message*"]
     report "refuses $name" $good [expr {$detail ne "" ? [string trim $detail] : [string trim $output]}]
+}
+
+# 1/f generator, read back
+set flicker_log [read $flicker_run]
+if {[catch {close $flicker_run} message]} {
+    report "1/f record" 0 "vvp failed: [string trim $flicker_log] $message"
+} else {
+    set output [run_logged $build/flicker_power.log $python $here/flicker_power.py $build/flicker.txt --k $flicker_k]
+    set error_db [value $output error_db]
+    report "1/f power, 20 Hz to 2 kHz" [expr {$error_db ne "" && abs($error_db) <= 1.0}] \
+        "[value $output flicker_band_v2] V2 against [value $output integral_v2] V2, $error_db dB (within 1)"
 }
 
 puts "model cases: $total run, $wrong wrong"

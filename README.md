@@ -181,7 +181,7 @@ unparsable name, a negative variance or a non-positive rate stops the model with
 
 | Name | Meaning |
 |---|---|
-| corner, sample | corner name and mismatch sample (0 for none), printed only |
+| corner, sample | corner name and mismatch sample (0 for none), printed by the record top |
 | fclk_hz | clock frequency |
 | vref_v | VREFP - VREFN, the DAC level and full scale |
 | a1, c2, b2 | Cs1/Ci1, Cs2/Ci2, Cd2/Ci2 |
@@ -189,7 +189,7 @@ unparsable name, a negative variance or a non-positive rate stops the model with
 | test_pos_v, test_neg_v | differential test input at SEL = 01 and 10 |
 | ota1_gain V DB | one gain row: differential output level and DC gain, linear in dB between rows, held beyond the ends |
 | ota1_offset_v | input-referred offset of integrator 1, with the switch charge injection |
-| ota1_ugf_hz, ota1_pm_deg | unity-gain frequency of the phase-2 loop, and its phase margin (printed only) |
+| ota1_ugf_hz, ota1_pm_deg | unity-gain frequency of the phase-2 loop, and its phase margin (read but not used, since the model has one pole) |
 | ota1_slew_v_per_s | differential output slew rate |
 | ota1_noise_white_v2_hz, ota1_noise_flicker_v2 | white density (V²/Hz) and 1/f coefficient K (V²) |
 | ota1_sampled_v2, ktc1_v2 | per-clock variances of the sampled OTA noise and of kT/C |
@@ -203,8 +203,8 @@ architecture, so that every term of the model is in use. It is an estimate and n
 
 ### Records and spectrum
 
-model/loris_record.sv is the Icarus top. It holds RST_N low for 8 clocks and numbers the rising
-CLK edges after RST_N rises from 1. BS is sampled on those edges.
+model/loris_record.sv is the Icarus top. It holds RST_N low for 8 clocks, releases it in the middle
+of phase 2 and numbers the rising CLK edges after that from 1. BS is sampled on those edges.
 
 | Plusarg | Meaning |
 |---|---|
@@ -244,7 +244,14 @@ spectrum.py. The model bench calls the first two after writing the corner's para
 | `model/run_count.tcl PARAMS DIR [SEED]` | model_count, the ones at +half scale over edges 33 to 160, and model_y1_end_v |
 | `model/run_sweep.tcl PARAMS DIR [SEED]` | SNDR against level, -80 to 0 dBFS (make model-sweep) |
 
-A record takes about 8 s with the ideal set and 40 s with every noise source in use.
+A record takes about 8 s with the ideal set and 35 to 40 s with every noise source in use, so the
+sweep takes about 12 minutes. On the realistic set it gave:
+
+| Level (dBFS) | -80 | -70 | -60 | -50 | -40 | -30 | -20 | -10 | -3 | -1 | 0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| SNDR (dB) | 2.2 | 12.2 | 22.2 | 32.2 | 42.1 | 52.2 | 62.2 | 72.2 | 79.0 | 79.1 | 53.0 |
+
+At 0 dBFS the loop overloads. These are figures of the estimated set, not of a corner.
 
 ## Set-up
 
@@ -268,7 +275,7 @@ make extracted   # loris_ota1's extraction with its fingers merged, as the bench
 make loop-stop   # the whole-loop simulator stop in 10 s; passes only on a simulator that runs it through
 make spectrum-test  # spectrum.py on synthetic bitstreams of known SNDR and DR, and on bad input
 make model-test     # the model on its ideal and realistic sets, its 1/f generator, bad parameter files
-make model-sweep PARAMS=FILE  # SNDR against input level, -80 to 0 dBFS, from one parameter file
+make model-sweep PARAMS=FILE  # SNDR against input level, -80 to 0 dBFS, from one parameter file, outside CI
 ```
 
 The model and its tests need Icarus Verilog (iverilog and vvp), tclsh, and NumPy in `$PYTHON_EXE`
