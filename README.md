@@ -249,7 +249,7 @@ sweep takes about 12 minutes. On the realistic set it gave:
 
 | Level (dBFS) | -80 | -70 | -60 | -50 | -40 | -30 | -20 | -10 | -3 | -1 | 0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 2.2 | 12.2 | 22.2 | 32.2 | 42.1 | 52.2 | 62.2 | 72.2 | 79.0 | 79.1 | 53.0 |
+| SNDR (dB) | 2.2 | 12.2 | 22.2 | 32.1 | 42.1 | 52.1 | 62.1 | 72.2 | 79.0 | 79.1 | 53.0 |
 
 At 0 dBFS the loop overloads. These are figures of the estimated set, not of a corner.
 
