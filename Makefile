@@ -74,7 +74,7 @@ spectrum-test:
 model-test:
 	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHON_EXE=$(PYTHON) $(TCLSH) tests/model/model_test.tcl build/model_test
 
-# SNDR against input level for the datasheet, from one parameter file (about 12 minutes), outside CI
+# SNDR against input level for the datasheet, from one parameter file (7 to 12 minutes), outside CI
 model-sweep:
 	@test -n "$(PARAMS)" || { echo "model-sweep: give PARAMS=FILE"; exit 1; }
 	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHON_EXE=$(PYTHON) $(TCLSH) model/run_sweep.tcl $(PARAMS) build/model_sweep

@@ -245,7 +245,7 @@ spectrum.py. The model bench calls the first two after writing the corner's para
 | `model/run_sweep.tcl PARAMS DIR [SEED]` | SNDR against level, -80 to 0 dBFS (make model-sweep) |
 
 A record takes about 8 s with the ideal set and 35 to 40 s with every noise source in use, so the
-sweep takes about 12 minutes. On the realistic set it gave:
+sweep takes 7 to 12 minutes, depending on the load of the machine. On the realistic set it gave:
 
 | Level (dBFS) | -80 | -70 | -60 | -50 | -40 | -30 | -20 | -10 | -3 | -1 | 0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
