@@ -1,0 +1,612 @@
+# Block characterisation at one corner: ngspice runs on the project's cells, then DIR/model.params
+#
+# usage: tclsh model/characterise.tcl HEADER NETLIST DIR
+
+proc fail {message} {
+    puts stderr "characterise: $message"
+    exit 1
+}
+
+if {$argc != 3} {
+    fail "usage: tclsh model/characterise.tcl HEADER NETLIST DIR"
+}
+lassign $argv header netlist dir
+set header [file normalize $header]
+set netlist [file normalize $netlist]
+set dir [file normalize $dir]
+foreach path [list $header $netlist] {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+file mkdir $dir
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+if {[auto_execok ngspice] eq ""} {
+    fail "ngspice is not on the path"
+}
+set pdk_root /opt/pdk
+if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+    set pdk_root $::env(PDK_ROOT)
+}
+set osdi_dir $pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi
+
+# constants and the kit's cap_cmim: 1.5 fF/um2 (0.9 and 1.1 times at bcs and wcs) and 0.04 fF/um
+# of edge, which does not move with the corner
+set boltzmann 1.380649e-23
+set clock_hz 1.024e6
+set cmim_area_f_m2 1.5e-3
+set cmim_edge_f_m 40e-12
+array set cmim_corner {typ 1.0 bcs 0.9 wcs 1.1}
+
+# numbers
+
+proc is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs($text) < 1e300}]
+}
+
+# SPICE value with a scale suffix (2u, 18.21u, 31.7f, 1meg)
+proc spice_value {text} {
+    set text [string tolower $text]
+    array set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} \
+              $text -> number suffix]} {
+        fail "cannot read the SPICE value '$text'"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * $scale($suffix)}]
+}
+
+proc least_squares_slope {xs ys} {
+    set n [llength $xs]
+    set sx 0.0
+    set sy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# header: corner of the capacitors, temperature and references
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set header_text [read_file $header]
+if {![regexp -line {^\.lib\s+\S*cornerCAP\.lib\s+cap_(typ|bcs|wcs)} $header_text -> cap_corner]} {
+    fail "no cap_cmim corner (cornerCAP.lib) in $header"
+}
+if {![regexp -line {^\.temp\s+(\S+)} $header_text -> temperature_c] || ![is_number $temperature_c]} {
+    fail "no .temp in $header"
+}
+foreach name {vrefp vrefn} {
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $header_text -> value] || ![is_number $value]} {
+        fail "no .param $name in $header"
+    }
+    set reference($name) $value
+}
+set temperature_k [expr {$temperature_c + 273.15}]
+set mismatch [regexp -line {^\.lib\s.*_mismatch\s*$} $header_text]
+
+# capacitors of the netlist
+
+# cap_cmim instances and plain capacitors of one subcircuit, node names in upper case
+proc subckt_capacitors {text cell} {
+    set inside 0
+    set cmim {}
+    set plain {}
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq $cell}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [llength $words] < 4} {
+            continue
+        }
+        set plus [string toupper [lindex $words 1]]
+        set minus [string toupper [lindex $words 2]]
+        if {[string match x* $first] && [string tolower [lindex $words 3]] eq "cap_cmim"} {
+            set w ""
+            set l ""
+            foreach word [lrange $words 4 end] {
+                regexp -nocase {^w=(\S+)$} $word -> w
+                regexp -nocase {^l=(\S+)$} $word -> l
+            }
+            if {$w eq "" || $l eq ""} {
+                fail "cap_cmim without w or l in $cell: $line"
+            }
+            lappend cmim [list $plus $minus [spice_value $w] [spice_value $l]]
+        } elseif {[string match c* $first]} {
+            lappend plain [list $plus $minus [spice_value [lindex $words 3]]]
+        }
+    }
+    return [list $cmim $plain]
+}
+
+proc cmim_value {w l} {
+    global cmim_area_f_m2 cmim_edge_f_m cmim_corner cap_corner
+    return [expr {$cmim_corner($cap_corner) * $cmim_area_f_m2 * $w * $l + $cmim_edge_f_m * 2 * ($w + $l)}]
+}
+
+# total cap_cmim between two nodes, either way round
+proc cmim_between {cmim node_a node_b} {
+    set total 0.0
+    foreach cap $cmim {
+        lassign $cap plus minus w l
+        if {($plus eq $node_a && $minus eq $node_b) || ($plus eq $node_b && $minus eq $node_a)} {
+            set total [expr {$total + [cmim_value $w $l]}]
+        }
+    }
+    return $total
+}
+
+# plain capacitance from a node to every node but one
+proc wiring_on {plain node except} {
+    set total 0.0
+    foreach cap $plain {
+        lassign $cap plus minus value
+        if {($plus eq $node && $minus ne $except) || ($minus eq $node && $plus ne $except)} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
+set netlist_text [read_file $netlist]
+lassign [subckt_capacitors $netlist_text loris_int1_sc] int1_cmim int1_plain
+lassign [subckt_capacitors $netlist_text loris_int2_sc] int2_cmim int2_plain
+lassign [subckt_capacitors [read_file $root/cells/loris_int1.spice] loris_int1] - int1_parent
+lassign [subckt_capacitors [read_file $root/cells/loris_int2.spice] loris_int2] - int2_parent
+
+foreach side {P N} {
+    set cs1($side) [cmim_between $int1_cmim T1$side B1$side]
+    set ci1($side) [cmim_between $int1_cmim S1$side Y1$side]
+    set cs2($side) [cmim_between $int2_cmim T2$side B2$side]
+    set cd2($side) [cmim_between $int2_cmim T2$side D2$side]
+    set ci2($side) [cmim_between $int2_cmim S2$side Y2$side]
+    set wire1($side) [expr {[wiring_on $int1_plain S1$side Y1$side] + [wiring_on $int1_parent S1$side Y1$side]}]
+    set wire2($side) [expr {[wiring_on $int2_plain S2$side Y2$side] + [wiring_on $int2_parent S2$side Y2$side]}]
+}
+foreach name {cs1 ci1 cs2 cd2 ci2} {
+    if {[set ${name}(P)] <= 0 || [set ${name}(N)] <= 0} {
+        fail "no [string toupper $name] capacitors found in $netlist"
+    }
+    set capacitor($name) [expr {([set ${name}(P)] + [set ${name}(N)]) / 2}]
+}
+set wiring1 [expr {($wire1(P) + $wire1(N)) / 2}]
+set wiring2 [expr {($wire2(P) + $wire2(N)) / 2}]
+
+# decks
+
+# body (the lines between the title and .control) and control lines (between .control and .endc)
+proc split_deck {path} {
+    set lines [split [read_file $path] \n]
+    set start [lsearch -regexp $lines {(?i)^\s*\.control\s*$}]
+    set end [lsearch -regexp $lines {(?i)^\s*\.endc\s*$}]
+    if {$start < 1 || $end < $start} {
+        fail "$path has no .control section"
+    }
+    return [list [lrange $lines 1 [expr {$start - 1}]] [lrange $lines [expr {$start + 1}] [expr {$end - 1}]]]
+}
+
+# The device under test moves to the front, continuation lines with it. Devices draw their
+# mismatch in the order of instantiation, so every deck of one OTA then gives it the same draws.
+proc device_first {body instance} {
+    set statements {}
+    foreach line $body {
+        if {[string match +* $line] && [llength $statements] > 0} {
+            lset statements end [concat [lindex $statements end] [list $line]]
+        } else {
+            lappend statements [list $line]
+        }
+    }
+    set front {}
+    set rest {}
+    foreach statement $statements {
+        if {[string tolower [lindex [split [lindex $statement 0]] 0]] eq $instance} {
+            lappend front $statement
+        } else {
+            lappend rest $statement
+        }
+    }
+    if {[llength $front] != 1} {
+        fail "expected one instance $instance, found [llength $front]"
+    }
+    return [concat {*}$front {*}$rest]
+}
+
+proc simulate {name source instance before control_after} {
+    global dir root
+    lassign [split_deck $root/$source] body control
+    if {$instance ne ""} {
+        set body [device_first $body $instance]
+    }
+    set channel [open $dir/$name.sp w]
+    puts $channel "* $name: generated by model/characterise.tcl from $source"
+    puts $channel ".include $::header"
+    puts $channel ".include $::netlist"
+    puts $channel [join $body \n]
+    puts $channel ".control"
+    foreach line [concat $before $control $control_after] {
+        puts $channel $line
+    }
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+
+    set started [clock seconds]
+    if {[catch {exec ngspice -b $dir/$name.sp >& $dir/$name.log} message]} {
+        fail "$name: ngspice failed ([lindex [split $message \n] end]), see $dir/$name.log"
+    }
+    set log [read_file $dir/$name.log]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\M|\merror:|timestep too small|aborted} $line]} {
+            fail "$name: $line (see $dir/$name.log)"
+        }
+    }
+    puts "characterise: $name ran in [expr {[clock seconds] - $started}] s"
+    return $log
+}
+
+# figure lines (name = number) and table lines (tag number ...) of a log
+proc figures {log name names} {
+    set result {}
+    foreach wanted $names {
+        set found [regexp -all -inline -line "^$wanted = (\\S+)\\s*$" $log]
+        if {[llength $found] != 2} {
+            fail "$name: expected one line '$wanted = ...', found [expr {[llength $found] / 2}]"
+        }
+        set value [lindex $found 1]
+        if {![is_number $value]} {
+            fail "$name: $wanted is '$value'"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+proc table {log name tag columns} {
+    set rows {}
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        set row [lrange $words 1 end]
+        if {[llength $row] != $columns} {
+            fail "$name: unreadable line '$line'"
+        }
+        foreach value $row {
+            if {![is_number $value]} {
+                fail "$name: unreadable line '$line'"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        fail "$name: no '$tag' lines"
+    }
+    return $rows
+}
+
+# readings
+
+# gain rows (output level, gain in dB) at increasing output, every fifth window and the last
+proc gain_rows {log name} {
+    set windows [lsort -real -index 0 [table $log $name gain_window 2]]
+    set rows {}
+    set count [llength $windows]
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k % 5 == 0 || $k == $count - 1} {
+            lappend rows [lindex $windows $k]
+        }
+    }
+    if {[llength $rows] < 3} {
+        fail "$name: only [llength $rows] gain rows"
+    }
+    set last -1e9
+    foreach row $rows {
+        if {[lindex $row 0] <= $last} {
+            fail "$name: gain rows not at increasing output"
+        }
+        set last [lindex $row 0]
+    }
+    return $rows
+}
+
+# Input-referred offset from the output drift over the clocks of zero input, scaled by the
+# output's slope over the first ramp of the staircase. That calibrates the sign and the capacitor
+# ratio in one go: the offset is the input that would give the same drift.
+proc drift_offset {log name} {
+    set readings [table $log $name clock_reading 3]
+    foreach row $readings {
+        lassign $row clock vout vin
+        set output([expr {int($clock)}]) $vout
+        set input([expr {int($clock)}]) $vin
+    }
+    set step ""
+    foreach clock [lsort -integer [array names input]] {
+        if {abs($input($clock)) > 1e-3} {
+            set step $clock
+            break
+        }
+    }
+    if {$step eq "" || $step < 24} {
+        fail "$name: no staircase step after clock 24"
+    }
+
+    # Reading k holds the transfers of clocks up to k - 1, and clock k - 1 samples its input
+    # between readings k - 1 and k.
+    set clocks {}
+    set values {}
+    for {set clock 16} {$clock < $step} {incr clock} {
+        lappend clocks $clock
+        lappend values $output($clock)
+    }
+    set drift [least_squares_slope $clocks $values]
+
+    set ramp_input $input($step)
+    set clocks {}
+    set values {}
+    for {set clock [expr {$step + 1}]} {$clock <= $step + 13} {incr clock} {
+        foreach sampled [list [expr {$clock - 1}] $clock] {
+            if {![info exists input($sampled)] ||
+                abs($input($sampled) - $ramp_input) > 1e-4 * abs($ramp_input)} {
+                fail "$name: the first ramp is shorter than 14 clocks"
+            }
+        }
+        lappend clocks $clock
+        lappend values $output($clock)
+    }
+    set ramp [least_squares_slope $clocks $values]
+    if {$ramp * $ramp_input <= 0} {
+        fail "$name: the output does not follow the ramp input"
+    }
+    return [list [expr {$ramp_input * $drift / $ramp}] [expr {$ramp / $ramp_input}]]
+}
+
+# S(f) = white + flicker / f by least squares on the relative error, from 10 Hz to 100 kHz
+proc noise_fit {log name} {
+    set a11 0.0
+    set a12 0.0
+    set a22 0.0
+    set b1 0.0
+    set b2 0.0
+    set points 0
+    foreach row [table $log $name noise_point 2] {
+        lassign $row frequency density
+        if {$frequency > 1.01e5} {
+            continue
+        }
+        if {$density <= 0} {
+            fail "$name: noise density $density at $frequency Hz"
+        }
+        set x1 [expr {1.0 / $density}]
+        set x2 [expr {1.0 / ($frequency * $density)}]
+        set a11 [expr {$a11 + $x1 * $x1}]
+        set a12 [expr {$a12 + $x1 * $x2}]
+        set a22 [expr {$a22 + $x2 * $x2}]
+        set b1 [expr {$b1 + $x1}]
+        set b2 [expr {$b2 + $x2}]
+        incr points
+    }
+    if {$points < 5} {
+        fail "$name: $points noise points below 100 kHz"
+    }
+    set determinant [expr {$a11 * $a22 - $a12 * $a12}]
+    set white [expr {($b1 * $a22 - $b2 * $a12) / $determinant}]
+    set flicker [expr {($a11 * $b2 - $a12 * $b1) / $determinant}]
+    if {$white <= 0 || $flicker <= 0} {
+        fail "$name: the noise fit gives white $white and 1/f $flicker"
+    }
+    return [list $white $flicker]
+}
+
+# Largest output slope over 5 ns in the direction of the step, on a 1 ns grid interpolated from
+# the transient's points. The bottom-plate edge first kicks the output the other way within a few
+# ns, so the slope of the kick is left out by its sign.
+proc largest_slope {points name} {
+    set points [lsort -real -index 0 $points]
+    set start [lindex $points 0 0]
+    set stop [lindex $points end 0]
+    set grid {}
+    set k 0
+    for {set t $start} {$t <= $stop} {set t [expr {$t + 1e-9}]} {
+        while {$k < [llength $points] - 2 && [lindex $points [expr {$k + 1}] 0] < $t} {
+            incr k
+        }
+        lassign [lindex $points $k] t0 y0
+        lassign [lindex $points [expr {$k + 1}]] t1 y1
+        lappend grid [expr {$t1 > $t0 ? $y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0) : $y0}]
+    }
+    if {[llength $grid] < 50} {
+        fail "$name: fewer than 50 ns of output to read a slope from"
+    }
+    set direction [expr {[lindex $grid end] > [lindex $grid 0] ? 1.0 : -1.0}]
+    set largest 0.0
+    for {set i 5} {$i < [llength $grid]} {incr i} {
+        set slope [expr {$direction * ([lindex $grid $i] - [lindex $grid [expr {$i - 5}]]) / 5e-9}]
+        if {$slope > $largest} {
+            set largest $slope
+        }
+    }
+    if {$largest <= 0} {
+        fail "$name: the output never moves towards its step"
+    }
+    return $largest
+}
+
+# runs
+
+set channel [open $dir/.spiceinit w]
+puts $channel "set num_threads=1"
+puts $channel "set ng_nomodcheck"
+puts $channel "set numdgt=10"
+foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+    if {![file isfile $osdi_dir/$model.osdi]} {
+        fail "missing $osdi_dir/$model.osdi"
+    }
+    puts $channel "osdi $osdi_dir/$model.osdi"
+}
+puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
+close $channel
+set ::env(SPICE_USERINIT_DIR) $dir
+cd $dir
+
+set started [clock seconds]
+set save_inputs [list "save inps inns"]
+set gain_points [list ".include model/char/gain_points.inc"]
+set noise_points [list ".include model/char/noise_points.inc"]
+
+# integrator 1
+set log [simulate ota1_gain benches/ota1_gain.sp xdut $save_inputs $gain_points]
+figures $log ota1_gain gain_min_db
+set ota1_gain_rows [gain_rows $log ota1_gain]
+lassign [drift_offset $log ota1_gain] ota1_offset ota1_ramp_gain
+
+set log [simulate ota1_loop benches/ota1_loop.sp xdut {} {}]
+lassign [figures $log ota1_loop {ugf_mhz pm_deg}] ota1_ugf_mhz ota1_pm
+
+set log [simulate ota1_noise benches/ota1_noise.sp xdut {} $noise_points]
+lassign [figures $log ota1_noise {sampled_sum_v2 input_capacitance_f}] ota1_sampled ota1_input_f
+lassign [noise_fit $log ota1_noise] ota1_white ota1_flicker
+
+set log [simulate int1_settle benches/int1_settle.sp "" {} [list ".include model/char/settle_points.inc"]]
+figures $log int1_settle {settle_ns step_mv}
+set ota1_slew [largest_slope [table $log int1_settle settle_point 2] int1_settle]
+
+# integrator 2
+set log [simulate ota2_gain benches/ota2_gain.sp xdut $save_inputs $gain_points]
+figures $log ota2_gain gain_min_db
+set ota2_gain_rows [gain_rows $log ota2_gain]
+lassign [drift_offset $log ota2_gain] ota2_offset ota2_ramp_gain
+
+set log [simulate ota2_loop benches/ota2_loop.sp xdut {} {}]
+lassign [figures $log ota2_loop {ugf_mhz pm_deg}] ota2_ugf_mhz ota2_pm
+
+set log [simulate ota2_noise model/char/ota2_noise.sp "" {} {}]
+lassign [figures $log ota2_noise {sampled_sum_v2 input_capacitance_f}] ota2_sampled_sum ota2_input_f
+lassign [noise_fit $log ota2_noise] ota2_white ota2_flicker
+
+set log [simulate ota2_slew model/char/ota2_slew.sp "" {} {}]
+set slew_up [largest_slope [table $log ota2_slew slew_point_12 2] ota2_slew]
+set slew_down [largest_slope [table $log ota2_slew slew_point_13 2] ota2_slew]
+set ota2_slew [expr {min($slew_up, $slew_down)}]
+
+# comparator, test ladder and phases
+set log [simulate comparator_trip model/char/comparator_trip.sp "" {} {}]
+lassign [figures $log comparator_trip {trip_mv trip_resolution_mv}] trip_mv resolution_mv
+if {$resolution_mv > 0.1} {
+    fail "comparator_trip: resolution $resolution_mv mV"
+}
+
+set log [simulate testref_taps model/char/testref_taps.sp "" {} {}]
+lassign [figures $log testref_taps {tap_high_v tap_low_v}] tap_high tap_low
+
+set log [simulate phases model/char/phases.sp "" {} {}]
+lassign [figures $log phases {settle_p1_ns settle_p2_ns}] settle_p1_ns settle_p2_ns
+
+# parameters
+
+# Integrator 2 samples its summing node on Cs2 and Cd2 together. Referred to the Cs2 side, the
+# charge of both counts, so its sampled and kT/C terms grow by (Cs2 + Cd2) / Cs2.
+set a1 [expr {$capacitor(cs1) / $capacitor(ci1)}]
+set c2 [expr {$capacitor(cs2) / $capacitor(ci2)}]
+set b2 [expr {$capacitor(cd2) / $capacitor(ci2)}]
+set int2_share [expr {($capacitor(cs2) + $capacitor(cd2)) / $capacitor(cs2)}]
+set ktc1 [expr {4 * $boltzmann * $temperature_k / $capacitor(cs1)}]
+set ktc2 [expr {4 * $boltzmann * $temperature_k * ($capacitor(cs2) + $capacitor(cd2)) / $capacitor(cs2) ** 2}]
+set ota2_sampled [expr {$ota2_sampled_sum * $int2_share ** 2}]
+
+# The summing-node parasitic is the OTA's input capacitance (from the noise decks) and the wiring
+# of the netlist and of the parent cell. The switch junctions on the node, a few fF, are left out.
+set cp1 [expr {($ota1_input_f + $wiring1) / $capacitor(ci1)}]
+set cp2 [expr {($ota2_input_f + $wiring2) / $capacitor(ci2)}]
+
+set corner none
+if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} {
+    set corner $::env(SIGNOFF_CORNER)
+}
+set sample 0
+if {$mismatch && [info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    set sample $::env(SIGNOFF_SEED)
+}
+
+set parameters [list \
+    corner $corner \
+    sample $sample \
+    fclk_hz $clock_hz \
+    vref_v [expr {$reference(vrefp) - $reference(vrefn)}] \
+    a1 $a1 \
+    c2 $c2 \
+    b2 $b2 \
+    cp1_ratio $cp1 \
+    cp2_ratio $cp2 \
+    test_pos_v [expr {$tap_high - $tap_low}] \
+    test_neg_v [expr {$tap_low - $tap_high}] \
+    ota1_offset_v $ota1_offset \
+    ota1_ugf_hz [expr {$ota1_ugf_mhz * 1e6}] \
+    ota1_pm_deg $ota1_pm \
+    ota1_slew_v_per_s $ota1_slew \
+    ota1_noise_white_v2_hz $ota1_white \
+    ota1_noise_flicker_v2 $ota1_flicker \
+    ota1_sampled_v2 $ota1_sampled \
+    ktc1_v2 $ktc1 \
+    ota2_offset_v $ota2_offset \
+    ota2_ugf_hz [expr {$ota2_ugf_mhz * 1e6}] \
+    ota2_pm_deg $ota2_pm \
+    ota2_slew_v_per_s $ota2_slew \
+    ota2_noise_white_v2_hz $ota2_white \
+    ota2_noise_flicker_v2 $ota2_flicker \
+    ota2_sampled_v2 $ota2_sampled \
+    ktc2_v2 $ktc2 \
+    comp_offset_v [expr {-$trip_mv / 1000.0}] \
+    t_settle_s [expr {min($settle_p1_ns, $settle_p2_ns) * 1e-9}]]
+
+set channel [open $dir/model.params w]
+puts $channel "# loris modulator model parameters, generated by model/characterise.tcl"
+puts $channel "# header $header"
+puts $channel "# netlist $netlist"
+foreach {name value} $parameters {
+    if {$name eq "ota1_offset_v"} {
+        foreach row $ota1_gain_rows {
+            puts $channel [format "ota1_gain %.6g %.6g" {*}$row]
+        }
+    }
+    if {$name eq "ota2_offset_v"} {
+        foreach row $ota2_gain_rows {
+            puts $channel [format "ota2_gain %.6g %.6g" {*}$row]
+        }
+    }
+    if {[string is double -strict $value]} {
+        puts $channel [format "%s %.8g" $name $value]
+    } else {
+        puts $channel "$name $value"
+    }
+}
+close $channel
+puts "characterise: $dir/model.params written in [expr {[clock seconds] - $started}] s"
