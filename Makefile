@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOG := build/signoff-logs
 
-.PHONY: all loop loop-stop test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload
+.PHONY: all loop loop-stop model model-readings-test test lock clean layout layout-rules layout-rules-test layout-png layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload
 
 all: test
 
@@ -46,8 +46,20 @@ loop-stop:
 	grep -hi 'timestep too small\|loop_stop_' $(STOP_OUT)/run.log; \
 	grep -q '^loop_stop_reached_end = 1' $(STOP_OUT)/run.log
 
+# model bench at the typical corner: block characterisation into build/model/run/.../model.params,
+# then the model's records
+MODEL_OUT := build/model
+model: extracted
+	@mkdir -p $(MODEL_OUT)
+	@$(SIGNOFF) sim signoff/loris.toml model --corner tt --samples 0 --out $(MODEL_OUT)/run \
+	  > $(MODEL_OUT)/sim.log 2>&1; status=$$?; cat $(MODEL_OUT)/sim.log; exit $$status
+
+# the characterisation's log readings on made-up logs of known answer and on broken ones
+model-readings-test:
+	@tclsh tests/cases/model_readings.tcl
+
 # every configuration, then the open items; the drawn cells and their rule checks come first
-test: gain-check layout layout-rules-test layout-rules layout-wiring-test layout-wiring merge-fingers-test extracted
+test: gain-check model-readings-test layout layout-rules-test layout-rules layout-wiring-test layout-wiring merge-fingers-test extracted
 	@mkdir -p $(LOG)
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
