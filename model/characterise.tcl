@@ -241,6 +241,12 @@ close $channel
 set ::env(SPICE_USERINIT_DIR) $dir
 cd $dir
 
+# the fit integrated over the band, against the .noise total of the same run
+proc fit_against_in_band {name white flicker in_band} {
+    set fitted [expr {$white * (2000 - 20) + $flicker * log(2000 / 20.0)}]
+    puts [format "characterise: %s fit gives %.3f of the in-band noise total" $name [expr {$fitted / $in_band}]]
+}
+
 set started [clock seconds]
 set save_inputs [list "save inps inns"]
 set gain_points [list ".include model/char/gain_points.inc"]
@@ -256,8 +262,10 @@ set log [simulate ota1_loop benches/ota1_loop.sp xdut {} {}]
 lassign [figures $log ota1_loop {ugf_mhz pm_deg}] ota1_ugf_mhz ota1_pm
 
 set log [simulate ota1_noise benches/ota1_noise.sp xdut {} $noise_points]
-lassign [figures $log ota1_noise {sampled_sum_v2 input_capacitance_f}] ota1_sampled ota1_input_f
+lassign [figures $log ota1_noise {sampled_sum_v2 input_capacitance_f noise_in_band_v2}] \
+    ota1_sampled ota1_input_f ota1_in_band
 lassign [noise_fit $log ota1_noise] ota1_white ota1_flicker
+fit_against_in_band ota1_noise $ota1_white $ota1_flicker $ota1_in_band
 
 set log [simulate int1_settle benches/int1_settle.sp "" {} [list ".include model/char/settle_points.inc"]]
 figures $log int1_settle {settle_ns step_mv}
@@ -273,8 +281,10 @@ set log [simulate ota2_loop benches/ota2_loop.sp xdut {} {}]
 lassign [figures $log ota2_loop {ugf_mhz pm_deg}] ota2_ugf_mhz ota2_pm
 
 set log [simulate ota2_noise model/char/ota2_noise.sp "" {} {}]
-lassign [figures $log ota2_noise {sampled_sum_v2 input_capacitance_f}] ota2_sampled_sum ota2_input_f
+lassign [figures $log ota2_noise {sampled_sum_v2 input_capacitance_f noise_in_band_v2}] \
+    ota2_sampled_sum ota2_input_f ota2_in_band
 lassign [noise_fit $log ota2_noise] ota2_white ota2_flicker
+fit_against_in_band ota2_noise $ota2_white $ota2_flicker $ota2_in_band
 
 set log [simulate ota2_slew model/char/ota2_slew.sp "" {} {}]
 set slew_up [largest_slope [table $log ota2_slew slew_point_12 2] ota2_slew]
