@@ -152,6 +152,8 @@ The drawn network needs Magic, and our own rule script needs KLayout's Python mo
 make loop        # whole-loop transient at tt, test mode at +half scale: count, density and power
 make test        # the checks below, then signoff run on every configuration and the open items
 make gain-check  # ota1_gain's and ota2_gain's readings on amplifiers of known gain
+make model       # the model bench at tt: block characterisation into model.params, then the model's records
+make model-readings-test  # the characterisation's log readings on made-up logs of known answer
 make layout      # loris_int1_sc, loris_ota1 and loris_int1 into build/layout by Magic
 make layout-rules layout-rules-test  # LU.b and wide-metal spacing on the drawn cells, and on small cases
 make layout-wiring layout-wiring-test  # loris_int1's wire capacitors against its extraction, and small cases
