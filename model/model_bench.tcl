@@ -26,7 +26,7 @@ if {![file isfile $params]} {
 
 # parameters as figures, in readable units
 set channel [open $params r]
-set gain_rows {}
+array set gain_rows {}
 while {[gets $channel line] >= 0} {
     set words [regexp -all -inline {\S+} [regsub {#.*} $line ""]]
     if {[llength $words] == 0} {
