@@ -166,7 +166,8 @@ proc split_deck {path} {
 }
 
 # The device under test moves to the front, continuation lines with it. Devices draw their
-# mismatch in the order of instantiation, so every deck of one OTA then gives it the same draws.
+# mismatch in the order of instantiation, so the decks that start with one OTA give it the same
+# draws.
 proc device_first {body instance} {
     set statements {}
     foreach line $body {
