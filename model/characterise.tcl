@@ -192,7 +192,9 @@ proc device_first {body instance} {
     return [concat {*}$front {*}$rest]
 }
 
-proc simulate {name source instance before control_after} {
+# A deck that retries a stopped transient itself passes may_stop, and must then exit non-zero
+# when its retries run out.
+proc simulate {name source instance before control_after {may_stop 0}} {
     global dir root
     lassign [split_deck $root/$source] body control
     if {$instance ne ""} {
@@ -217,8 +219,12 @@ proc simulate {name source instance before control_after} {
     }
     set log [read_file $dir/$name.log]
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\M|\merror:|timestep too small|aborted} $line]} {
+        if {[regexp -nocase {^\s*error\M|\merror:} $line] ||
+            (!$may_stop && [regexp -nocase {timestep too small|aborted} $line])} {
             fail "$name: $line (see $dir/$name.log)"
+        }
+        if {[string match "retry: *" $line]} {
+            puts "characterise: $name [string range $line 7 end]"
         }
     }
     puts "characterise: $name ran in [expr {[clock seconds] - $started}] s"
@@ -293,8 +299,11 @@ set slew_down [largest_slope [table $log ota2_slew slew_point_13 2] ota2_slew]
 set ota2_slew [expr {min($slew_up, $slew_down)}]
 
 # comparator, test ladder and phases
-set log [simulate comparator_trip model/char/comparator_trip.sp "" {} {}]
+set log [simulate comparator_trip model/char/comparator_trip.sp "" {} {} 1]
 lassign [figures $log comparator_trip {trip_mv trip_resolution_mv}] trip_mv resolution_mv
+if {[llength [table $log comparator_trip trial 3]] != 12} {
+    fail "comparator_trip: not every trial gave a decision"
+}
 if {$resolution_mv > 0.1} {
     fail "comparator_trip: resolution $resolution_mv mV"
 }

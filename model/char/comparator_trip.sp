@@ -58,10 +58,25 @@ repeat 12
   let vn = vcommon - $vtest / 2
   alter vinp dc = vp
   alter vinn dc = vn
-  tran 0.1n $&tstop 0 1n
-  let nend = length(time)
-  if time[nend - 1] < tstop - 1n
-    echo "comparator_trip: transient ended early"
+
+  * A run can stop with "timestep too small" in the supply ramp (once in 12 at ss_cold). The same
+  * trial is then run again from time zero with a smaller maximum step, and only a trial that stops
+  * at every step fails the deck.
+  set ended = 0
+  foreach tmax 1n 0.7n 0.45n
+    if $ended = 0
+      tran 0.1n $&tstop 0 $tmax
+      let nend = length(time)
+      if time[nend - 1] > tstop - 1n
+        set ended = 1
+      else
+        let tend = time[nend - 1]
+        echo "retry: trial $trial stopped at $&tend s with a $tmax maximum step"
+      end
+    end
+  end
+  if $ended = 0
+    echo "comparator_trip: trial $trial stopped at every maximum step"
     quit 1
   end
   let tread = tstart + 2.75 * tclk
