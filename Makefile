@@ -5,7 +5,7 @@ LOG := build/signoff-logs
 
 .PHONY: all loop loop-stop model model-readings-test test lock clean layout layout-rules layout-rules-test layout-png \
         layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload \
-        cosim ctrl-cosim-test ctrl-bench ctrl-flow spectrum-test model-test model-sweep
+        cosim ctrl-cosim-test ctrl-bench ctrl-flow spectrum-test model-test model-sweep datasheet-plots
 
 all: test
 
@@ -116,6 +116,23 @@ model-test:
 model-sweep:
 	@test -n "$(PARAMS)" || { echo "model-sweep: give PARAMS=FILE"; exit 1; }
 	@OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHON_EXE=$(PYTHON) $(TCLSH) model/run_sweep.tcl $(PARAMS) build/model_sweep
+
+# Datasheet plots from one corner's model parameters (a model bench run folder's model.params),
+# outside CI: the -3 dBFS record with its integrator outputs, the level sweep, then the PNG files.
+# PLOT_PYTHON needs matplotlib; LABEL names the run and the source of the parameters.
+PLOT_PYTHON ?= python3
+PLOTS := build/datasheet_plots
+datasheet-plots:
+	@test -n "$(PARAMS)" -a -n "$(LABEL)" || { echo "datasheet-plots: give PARAMS=FILE and LABEL=TEXT"; exit 1; }
+	@mkdir -p $(PLOTS)
+	iverilog -g2012 -o $(PLOTS)/record.vvp model/loris_modulator.sv model/loris_record.sv
+	vvp -n $(PLOTS)/record.vvp +params=$(PARAMS) +seed=1 +input=sine +level_dbfs=-3 +freq_hz=500 \
+	  +samples=131072 +bits=$(PLOTS)/sine.bits +states=$(PLOTS)/states.txt > $(PLOTS)/record.log
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHON_EXE=$(PYTHON) $(TCLSH) model/run_sweep.tcl $(PARAMS) \
+	  $(PLOTS)/sweep > $(PLOTS)/sweep.txt
+	cat $(PLOTS)/sweep.txt
+	$(PLOT_PYTHON) doc/plots.py --bits $(PLOTS)/sine.bits --states $(PLOTS)/states.txt \
+	  --sweep $(PLOTS)/sweep.txt --label "$(LABEL)"
 
 # the gain benches' readings on amplifiers of known gain
 gain-check:

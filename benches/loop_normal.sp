@@ -14,5 +14,6 @@ rinn inn_src inn 1k
 
 .param count_first = 33
 .param count_last = 160
+.param shift_clocks = 0
 .include benches/loop_window.inc
 .end

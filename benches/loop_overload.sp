@@ -9,6 +9,7 @@ loop_overload: recovery without RST_N from an input past the stable range
 .param overload = 0.5
 .param count_first = 83
 .param count_last = 210
+.param shift_clocks = 0
 .include benches/loop_window.inc
 .param treturn = {trst + 50*tclk}
 vtest test 0 0

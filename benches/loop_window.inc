@@ -1,16 +1,19 @@
 * Whole-loop stimulus and ones count shared by the loop benches
 
 * clock and reset timing: RST_N rises half a period after clock 10.
-* The including deck sets count_first and count_last, the clocks after RST_N whose bits are counted.
+* The including deck sets count_first and count_last, the clocks after RST_N whose bits are counted,
+* and shift_clocks, the clocks after the window that the controller's serial count needs (0 without
+* the controller).
 .param tclk = 976.5625n
 .param tstart = 2u
 .param trst = {tstart + 10.5*tclk}
-.param tstop = {tstart + (10 + count_last)*tclk + 20n}
+.param tstop = {tstart + (10 + count_last + shift_clocks)*tclk + 20n}
 .csparam tclk = {tclk}
 .csparam tstart = {tstart}
 .csparam count_first = {count_first}
 .csparam count_last = {count_last}
 .csparam tstop = {tstop}
+.csparam shift_clocks = {shift_clocks}
 .csparam vlogic = {vdd}
 
 * The whole loop keeps the block benches' reltol of 1e-4. At 1e-3 the comparator latch and the
@@ -40,14 +43,19 @@ xdut vdd vss clk inp inn vrefp vrefn vcm rst_n test sel1 sel0 bs loris_top
 
 .control
 save bs xdut.y1p xdut.y1n vdd vrefp vrefn vcm vsupply#branch vrefp_src#branch vrefn_src#branch vvcm_src#branch
+if shift_clocks > 0
+  save sdo sdo_valid
+end
 tran 10n $&tstop 0 50n
 
 * A run that stopped early prints no figures.
 let points = length(time)
 let tlast = time[points - 1]
+let loop_ran = 0
 if tlast < tstop - 1n
   echo "loop run stopped at $&tlast s"
 else
+  let loop_ran = 1
 
 * ones of BS, sampled a quarter period after the rising CLK edges count_first..count_last
   let ones = 0

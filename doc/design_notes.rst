@@ -458,3 +458,67 @@ bias copy in the bench, one finger without mismatch driven at the real device's 
 voltages, and the margins read the copies. On the extracted OTA at tt this gives 85.2 and 95.2 mV
 at +0.3 and -0.3 V, both on M2 (development run, 2026-12-26 04:00 UTC). ota1_noise lost its split
 by device group for the same reason and now prints only the in-band total (pending).
+
+Controller hold repair at 1 MHz
+-------------------------------
+
+With a 0.5 ns clock uncertainty on both setup and hold, the stock flow's hold repair added 100
+delay buffers (1488 um²) to the 26 flip-flops of loris_ctrl at the fast corner. At 1.024 MHz the
+uncertainty matters only for setup, so the constraints now apply it to setup alone. The flow then
+adds 16 buffers and ends with 0.20 ns of hold slack and 476 ns of setup slack (make ctrl-flow).
+
+A BS pattern that hides a shifted window
+----------------------------------------
+
+A BS pattern that spreads its ones evenly gives 97 ones over any 128 edges in a row, so it cannot
+show a window that is one clock early or late. The d_cosim case (tests/cases/ctrl_cosim.sp) holds
+BS high outside edges 33 to 160 and low at edges 33 and 131 to 160, so a shifted window reads 98.
+The planted window slip reads 98 there.
+
+Controller flip-flop missing from the reset
+-------------------------------------------
+
+The first testbench clocked the controller with TEST low before the first reset, and the TEST-low
+branch cleared the outputs, which hid a flip-flop left out of the reset from the unknown-output
+count. RST_N now falls before the first clock edge, and the same missing reset gives 327 unknown
+outputs.
+
+Model parameter reader in Icarus
+--------------------------------
+
+The first parameter reader used ``continue`` in a while loop of an automatic task, and in Icarus 13
+the end of the task then ran again four times after it returned, reading the closed file each
+time. Blank lines are now skipped with an if block. SystemVerilog strings have no ``\r`` escape
+and Icarus reads it as the letter r, so the tokenizer first split ``corner`` into ``co`` and
+``ne``. It now compares against the byte codes 9, 10 and 13.
+
+Model run time
+--------------
+
+With xorshift64* on 64-bit vectors, a record with every noise source took 71 s, most of it in the
+uniform generator. Icarus is much faster with plain reals than with 64-bit vector arithmetic,
+multi-dimensional arrays or automatic calls, so the generator is now MRG32k3a in double
+arithmetic over flat arrays, called from static functions, and a record takes about 33 s.
+
+Synthetic noise close to the quantisation noise
+-----------------------------------------------
+
+The first synthetic-noise case of the spectrum tests put the added noise only 4 dB above the
+ideal loop's quantisation noise, and it read 1.8 dB low. It now adds noise for an SNDR near 60 dB,
+over 30 dB above the quantisation noise.
+
+Slew read from the bottom-plate kick
+------------------------------------
+
+At the start of phase 2 the bottom-plate edge kicks the integrator output against the step, by
+about the step's size within 2 ns (+0.16 V on integrator 1, -0.11 V on integrator 2). The largest
+slope of the output therefore read the kick, 32 V/us, as OTA1's slew rate. The characterisation
+now reads only slopes in the direction of the step, which gives 15.9 V/us for OTA1 and 6.6 V/us
+for OTA2 at tt, the constant-slope part after the kick (development runs of the model bench).
+
+Comparator trial stopped in the supply ramp
+-------------------------------------------
+
+The first model bench run at ss_cold failed because one of the comparator offset trials stopped
+with "timestep too small" at 155 ns, while the supply ramps. A trial that stops is now run again
+with a 0.7 ns and then a 0.45 ns maximum step, and the reading fails only when all three stop.

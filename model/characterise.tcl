@@ -192,9 +192,9 @@ proc device_first {body instance} {
     return [concat {*}$front {*}$rest]
 }
 
-# A deck that retries a stopped transient itself passes may_stop, and must then exit non-zero
-# when its retries run out.
-proc simulate {name source instance before control_after {may_stop 0}} {
+# Each deck is written in full first. A deck that retries a stopped transient itself passes
+# may_stop, and must then exit non-zero when its retries run out.
+proc write_deck {name source instance before control_after may_stop} {
     global dir root
     lassign [split_deck $root/$source] body control
     if {$instance ne ""} {
@@ -212,22 +212,41 @@ proc simulate {name source instance before control_after {may_stop 0}} {
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
+    set ::may_stop($name) $may_stop
+}
 
+# The decks are independent, so up to jobs of them run at once, one ngspice thread each
+proc run_decks {names jobs} {
+    global dir
     set started [clock seconds]
-    if {[catch {exec ngspice -b $dir/$name.sp >& $dir/$name.log} message]} {
-        fail "$name: ngspice failed ([lindex [split $message \n] end]), see $dir/$name.log"
+    set list [open $dir/decks.txt w]
+    puts $list [join $names \n]
+    close $list
+    set script {ngspice -b "$1.sp" > "$1.log" 2>&1; echo $? > "$1.rc"}
+    foreach name $names {
+        file delete -force $dir/$name.rc
     }
+    catch {exec xargs -P $jobs -n 1 sh -c $script sh < $dir/decks.txt}
+    foreach name $names {
+        if {![file exists $dir/$name.rc] || [string trim [read_file $dir/$name.rc]] ne "0"} {
+            fail "$name: ngspice failed, see $dir/$name.log"
+        }
+    }
+    puts "characterise: [llength $names] decks ran in [expr {[clock seconds] - $started}] s, $jobs at a time"
+}
+
+proc deck_log {name} {
+    global dir
     set log [read_file $dir/$name.log]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error\M|\merror:} $line] ||
-            (!$may_stop && [regexp -nocase {timestep too small|aborted} $line])} {
+            (!$::may_stop($name) && [regexp -nocase {timestep too small|aborted} $line])} {
             fail "$name: $line (see $dir/$name.log)"
         }
         if {[string match "retry: *" $line]} {
             puts "characterise: $name [string range $line 7 end]"
         }
     }
-    puts "characterise: $name ran in [expr {[clock seconds] - $started}] s"
     return $log
 }
 
@@ -258,48 +277,76 @@ set started [clock seconds]
 set save_inputs [list "save inps inns"]
 set gain_points [list ".include model/char/gain_points.inc"]
 set noise_points [list ".include model/char/noise_points.inc"]
+set settle_points [list ".include model/char/settle_points.inc"]
+
+# name, source, device put first, control lines before and after, may stop
+set decks [list \
+    [list ota1_gain benches/ota1_gain.sp xdut $save_inputs $gain_points 0] \
+    [list ota1_loop benches/ota1_loop.sp xdut {} {} 0] \
+    [list ota1_noise benches/ota1_noise.sp xdut {} $noise_points 0] \
+    [list int1_settle benches/int1_settle.sp "" {} $settle_points 0] \
+    [list ota2_gain benches/ota2_gain.sp xdut $save_inputs $gain_points 0] \
+    [list ota2_loop benches/ota2_loop.sp xdut {} {} 0] \
+    [list ota2_noise model/char/ota2_noise.sp "" {} {} 0] \
+    [list ota2_slew model/char/ota2_slew.sp "" {} {} 0] \
+    [list comparator_trip model/char/comparator_trip.sp "" {} {} 1] \
+    [list testref_taps model/char/testref_taps.sp "" {} {} 0] \
+    [list phases model/char/phases.sp "" {} {} 0]]
+set names {}
+foreach deck $decks {
+    write_deck {*}$deck
+    lappend names [lindex $deck 0]
+}
+set jobs 1
+if {[info exists ::env(CHARACTERISE_JOBS)] && $::env(CHARACTERISE_JOBS) ne ""} {
+    set jobs $::env(CHARACTERISE_JOBS)
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "CHARACTERISE_JOBS must be a whole number of at least 1, got '$jobs'"
+    }
+}
+run_decks $names $jobs
 
 # integrator 1
-set log [simulate ota1_gain benches/ota1_gain.sp xdut $save_inputs $gain_points]
+set log [deck_log ota1_gain]
 figures $log ota1_gain gain_min_db
 set ota1_gain_rows [gain_rows $log ota1_gain]
 lassign [drift_offset $log ota1_gain] ota1_offset ota1_ramp_gain
 
-set log [simulate ota1_loop benches/ota1_loop.sp xdut {} {}]
+set log [deck_log ota1_loop]
 lassign [figures $log ota1_loop {ugf_mhz pm_deg}] ota1_ugf_mhz ota1_pm
 
-set log [simulate ota1_noise benches/ota1_noise.sp xdut {} $noise_points]
+set log [deck_log ota1_noise]
 lassign [figures $log ota1_noise {sampled_sum_v2 input_capacitance_f noise_in_band_v2}] \
     ota1_sampled ota1_input_f ota1_in_band
 lassign [noise_fit $log ota1_noise] ota1_white ota1_flicker
 fit_against_in_band ota1_noise $ota1_white $ota1_flicker $ota1_in_band
 
-set log [simulate int1_settle benches/int1_settle.sp "" {} [list ".include model/char/settle_points.inc"]]
+set log [deck_log int1_settle]
 figures $log int1_settle {settle_ns step_mv}
 set ota1_slew [largest_slope [table $log int1_settle settle_point 2] int1_settle]
 
 # integrator 2
-set log [simulate ota2_gain benches/ota2_gain.sp xdut $save_inputs $gain_points]
+set log [deck_log ota2_gain]
 figures $log ota2_gain gain_min_db
 set ota2_gain_rows [gain_rows $log ota2_gain]
 lassign [drift_offset $log ota2_gain] ota2_offset ota2_ramp_gain
 
-set log [simulate ota2_loop benches/ota2_loop.sp xdut {} {}]
+set log [deck_log ota2_loop]
 lassign [figures $log ota2_loop {ugf_mhz pm_deg}] ota2_ugf_mhz ota2_pm
 
-set log [simulate ota2_noise model/char/ota2_noise.sp "" {} {}]
+set log [deck_log ota2_noise]
 lassign [figures $log ota2_noise {sampled_sum_v2 input_capacitance_f noise_in_band_v2}] \
     ota2_sampled_sum ota2_input_f ota2_in_band
 lassign [noise_fit $log ota2_noise] ota2_white ota2_flicker
 fit_against_in_band ota2_noise $ota2_white $ota2_flicker $ota2_in_band
 
-set log [simulate ota2_slew model/char/ota2_slew.sp "" {} {}]
+set log [deck_log ota2_slew]
 set slew_up [largest_slope [table $log ota2_slew slew_point_12 2] ota2_slew]
 set slew_down [largest_slope [table $log ota2_slew slew_point_13 2] ota2_slew]
 set ota2_slew [expr {min($slew_up, $slew_down)}]
 
 # comparator, test ladder and phases
-set log [simulate comparator_trip model/char/comparator_trip.sp "" {} {} 1]
+set log [deck_log comparator_trip]
 lassign [figures $log comparator_trip {trip_mv trip_resolution_mv}] trip_mv resolution_mv
 if {[llength [table $log comparator_trip trial 3]] != 12} {
     fail "comparator_trip: not every trial gave a decision"
@@ -308,10 +355,10 @@ if {$resolution_mv > 0.1} {
     fail "comparator_trip: resolution $resolution_mv mV"
 }
 
-set log [simulate testref_taps model/char/testref_taps.sp "" {} {}]
+set log [deck_log testref_taps]
 lassign [figures $log testref_taps {tap_high_v tap_low_v}] tap_high tap_low
 
-set log [simulate phases model/char/phases.sp "" {} {}]
+set log [deck_log phases]
 lassign [figures $log phases {settle_p1_ns settle_p2_ns}] settle_p1_ns settle_p2_ns
 
 # parameters

@@ -13,10 +13,11 @@ module loris_record;
 
   loris_modulator modulator(.clk(clk), .rst_n(rst_n), .vin(vin), .bs(bs));
 
-  string input_kind, bits_file, text;
+  string input_kind, bits_file, states_file, text;
   int samples, settle_clocks, count_from, count_clocks;
   real level_dbfs, dc_v, freq_hz, amplitude_v, half_period_ns, y1_end_v;
   int bits, count, edge_number, clock_number, last_edge;
+  int states = 0;
 
   function automatic real real_plusarg(input string name);
     string text, rest;
@@ -85,6 +86,13 @@ module loris_record;
       if (bits == 0) $fatal(1, "loris_record: cannot write %s", bits_file);
     end
 
+    // integrator outputs of the recorded clocks, for the datasheet's histograms
+    if ($value$plusargs("states=%s", states_file)) begin
+      if (samples == 0) $fatal(1, "loris_record: +states needs +samples");
+      states = $fopen(states_file, "w");
+      if (states == 0) $fatal(1, "loris_record: cannot write %s", states_file);
+    end
+
     clock_number = 0;
     vin = input_v(clock_number);
     // rst_n rises in the middle of phase 2, away from both edges of the model
@@ -98,11 +106,15 @@ module loris_record;
       vin = input_v(clock_number);
       if (edge_number >= count_from && edge_number < count_from + count_clocks) count += bs;
       if (edge_number == count_from + count_clocks - 1) y1_end_v = modulator.y1;
-      if (edge_number > settle_clocks && edge_number <= settle_clocks + samples) $fdisplay(bits, "%b", bs);
+      if (edge_number > settle_clocks && edge_number <= settle_clocks + samples) begin
+        $fdisplay(bits, "%b", bs);
+        if (states != 0) $fdisplay(states, "%.6f %.6f", modulator.y1, modulator.y2);
+      end
       if (bs !== 1'b0 && bs !== 1'b1) $fatal(1, "loris_record: bs is %b at rising edge %0d", bs, edge_number);
     end
 
     if (samples > 0) $fclose(bits);
+    if (states != 0) $fclose(states);
     if (count_clocks > 0) begin
       $display("count = %0d", count);
       $display("y1_end_v = %.6g", y1_end_v);
