@@ -5,7 +5,7 @@ LOG := build/signoff-logs
 
 .PHONY: all loop loop-stop model model-readings-test test lock clean layout layout-rules layout-rules-test layout-png \
         layout-wiring layout-wiring-test gain-check crossings extracted merge-fingers-test overload \
-        cosim ctrl-cosim-test ctrl-bench ctrl-flow spectrum-test model-test model-sweep datasheet-plots
+        cosim ctrl-cosim-test ctrl-bench ctrl-flow spectrum-test model-test model-sweep datasheet-plots loop-ctrl
 
 all: test
 
@@ -264,6 +264,13 @@ overload: extracted
 	@$(SIGNOFF) sim signoff/long/loris_long.toml loop_overload --corner tt,ss_cold,ff_hot --samples 0 \
 	  -j $(OVERLOAD_JOBS) --out build/overload/run > build/overload/sim.log 2>&1; \
 	status=$$?; cat build/overload/sim.log; exit $$status
+
+# loop_test with the controller beside the loop through d_cosim, outside CI (about 70 minutes a run)
+loop-ctrl: extracted cosim
+	@mkdir -p build/loop_ctrl
+	@$(SIGNOFF) sim signoff/long/loris_long.toml loop_test_ctrl --corner tt,ss_cold,ff_hot --samples 0 \
+	  -j 3 --out build/loop_ctrl/run > build/loop_ctrl/sim.log 2>&1; \
+	status=$$?; cat build/loop_ctrl/sim.log; exit $$status
 
 lock:
 	$(SIGNOFF) lock

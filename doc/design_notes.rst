@@ -522,3 +522,23 @@ Comparator trial stopped in the supply ramp
 The first model bench run at ss_cold failed because one of the comparator offset trials stopped
 with "timestep too small" at 155 ns, while the supply ramps. A trial that stops is now run again
 with a 0.7 ns and then a 0.45 ns maximum step, and the reading fails only when all three stop.
+
+Controller beside the loop slows every run
+------------------------------------------
+
+With the controller beside loop_test through d_cosim and the twelve clocks of its serial shift,
+the loop runs of sign-off run G took 57 to 73 minutes against 40 to 54 in run E, and the run went
+past two hours. A 30-clock window at tt took 262 s without the d_cosim instance and over 360 s
+with it, on the same netlist and machine load (development runs), so the digital co-simulation
+costs more than the added clocks. loop_test now runs without the controller, and make loop-ctrl
+runs it beside the loop outside CI. In run G its serial count equalled the bench's count in every
+loop run that ran through.
+
+OTA2's staircase with mismatch
+------------------------------
+
+ota2_gain had only ever run at the corners. The model bench runs it at every mismatch sample, and
+at tt samples 3 to 6 of sign-off run G it found no first operating point. With a 1e12 ohm rshunt
+the operating point was found, but the ramp did not reach -0.24 V, because OTA2's mismatch moves
+its stage levels by up to 36 mV and the ramp's drift with them. ota1_gain's staircase has wider
+ends for the same reason. OTA2's needs the same room, and sndr_mismatch stays pending until then.

@@ -15,6 +15,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set params $dir/model.params
 
 # characterisation
+# Three decks at a time: the planted fault on the model reruns this bench alone at the end of the
+# sign-off run, where the other cores are idle. The CPU time is the same either way.
+if {![info exists ::env(CHARACTERISE_JOBS)]} {
+    set ::env(CHARACTERISE_JOBS) 3
+}
 file delete $params
 if {[catch {exec tclsh $root/model/characterise.tcl $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $dir \
                  >@ stdout 2>@ stderr}]} {
