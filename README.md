@@ -127,79 +127,47 @@ edges 33 to 160 and ones outside them, so a window one clock early or late reads
 
 ## Results
 
-The sign-off run of this landing is run E: `.ci/run` in a clean clone of commit d578e55 with an
-empty HOME, started 2026-12-26 10:02 UTC. The commits after it change only the documents and
-signoff/pending, and a comparator change that was made, run (run F) and reverted, so the circuits
-are those of run E. Run E ended green in 4180 s, with SIGNOFF OPEN for
-signoff/loris.toml (every failing item is in signoff/pending) and SIGNOFF PASS for
-signoff/loris_int1.toml. Every OTA1 figure is on the drawn and extracted OTA, and int1_settle and
-the whole loop run the extracted network and OTA with the wiring of the assembled integrator. A row
-is met only where the worst figure lies within the limit at every corner it is run at.
+The sign-off run of this landing is run G: `.ci/run` in a clean clone of commit 52a13f2 with an
+empty HOME, started 2026-12-26 15:40 UTC. It ended after about 124 minutes with SIGNOFF PASS for
+signoff/loris_int1.toml and SIGNOFF FAIL for signoff/loris.toml, whose one failing item outside
+signoff/pending was sndr_mismatch: the model bench failed at four of its six mismatch samples,
+because OTA2's gain staircase does not cope with OTA2's mismatch (design notes). That row is now
+pending. In run G loop_test carried the controller beside the loop through d_cosim, which made
+every loop run at least a fifth slower. The head runs loop_test without it (make loop-ctrl runs it
+outside CI) and the model bench three decks at a time. No CI ran on the head itself.
 
-| Row | Limit | Worst figure | Corner | Source | Run | Status |
-|---|---|---|---|---|---|---|
-| sndr, dr and their mismatch and stretch rows | 74 / 80 dB | none | | model, not built | | pending |
-| ota1_gain | ≥ 60 dB | 76.8 dB | ff_hot | extracted | E | met |
-| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 78.5 dB | tt | extracted | E | met |
-| int1_settle | ≤ 250 ns | 185.2 ns | ss_cold | extracted | E | met |
-| ota1_stability | ≥ 55° | 60.7° | ff_hot | extracted | E | met |
-| ota2_stability | ≥ 55° | 70.9° | ss_cold | schematic | E | met |
-| bias_startup | ≤ 10 µs | 0.52 µs | ss_cold | schematic | E | met |
-| test_count | 93 to 99 | 97 at ss_cold and ff_hot; tt stopped at 22.0 µs | | extracted | E | tool row |
-| test_count_mismatch | 93 to 99, 4 samples | 95, 95, 96; sample 4 stopped at 138.2 µs | tt | extracted | E | tool row |
-| model_agreement | ≤ 2 | none | | model, not built | | pending |
-| normal_count | 37 to 43 | none: stopped at 15.2 µs; 42 in loop_overload's count at -0.15 V | tt | extracted | E, overload | tool row |
-| power | ≤ 270 µW | none in loop_normal; 240.4 µW in loop_overload at -0.15 V | tt | extracted | E, overload | tool row |
-| ctrl_bench, ctrl_reset | 0, 0 | 0 failures in 30004 checks, 0 unknown, with a stand-in for the model | | RTL | signoff sim | pending: the model is not in the tree |
-| ctrl_setup, ctrl_hold | ≥ 0 ns | 476.48, 0.20 ns | slow and fast Liberty | routed | signoff sim | met |
-| ctrl_route | 0 | 0 | | routed | signoff sim | met |
-
-The project's own rows, all from run E:
+A row is met only where the worst figure lies within the limit at every corner it is run at. The
+datasheet (doc/datasheet.md) carries signoff's whole row table of run G.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| ota1_stage1_level, ota1_stage2_level | ±20 mV | 2.1, 2.6 mV | ff_hot, ss_cold | extracted | met |
-| ota1_headroom_pos, _neg | ≥ 60 mV | 60.7, 71.7 mV | ff_hot | extracted | met |
-| ota1_replica_twin, _cascode | ±5 mV | -1.6, 0.9 mV | ff_hot, ss_cold | extracted | met |
-| ota1_replica_load | ±5 mV | 8.35 mV | ff_hot | extracted | unmet |
-| ota1_stage1_level_mismatch | ±20 mV, 3σ of 16 | 18.4 mV | tt | extracted | met |
-| ota1_stage2_level_mismatch | ±20 mV, 3σ of 16 | 28.4 mV | tt | extracted | unmet |
-| ota1_headroom_mismatch_pos, _neg | ≥ 60 mV, 3σ of 16 | 67.2, 77.5 mV | tt | extracted | met |
-| ota1_well_forward | ≤ 0.3 V | 0.15 V | ff_hot | extracted | met |
-| ota1_stability_p1 | ≥ 55° | 59.1° | ff_hot | extracted | met |
-| ota1_cm_loop_p1, _p2 | ≤ 0.5 | 0.32, 0.16 | ff_hot | extracted | met |
-| ota1_cm_loop_p1_mismatch, _p2_mismatch | ≤ 0.5, 3σ of 16 | 0.31, 0.15 | tt | extracted | met |
-| ota1_noise_dr (a .noise estimate) | ≥ 80 dB | 77.5 dB | ff_hot | extracted | unmet |
-| ota2_stage1_level, ota2_stage2_level | ±10 mV | 2.5, 4.7 mV | ff_hot, ss_cold | schematic | met |
-| ota2_headroom_pos, _neg | ≥ 60 mV | 63.7, 63.6 mV | ff_hot | schematic | met |
-| ota2_replica_twin, _load, _cascode | ±5 mV | 2.1, -2.7, 1.6 mV | ss_cold | schematic | met |
-| ota2_stability_p1 | ≥ 55° | 67.3° | ff_hot | schematic | met |
-| int1_settle_ss_hot | ≤ 250 ns | 156.2 ns | ss_cold, 85 C | extracted | met |
-| OTA1 and OTA2 phase margins at ff, -40 C and ss, 85 C | ≥ 55° | 60.4° | ff_hot, -40 C | extracted, schematic | met |
-| select_overlap, select_hold, decisions_wrong, sel_decode | 0, ≥ 1, 0, 0 | 0, 1, 0, 0 | every corner | schematic | met |
-| bs_valid | ≤ 10 ns | 0.69 ns | ss_cold | schematic | met |
-| bottom_plate_delay_min, _max, phase_nonoverlap | ≥ 3, ≤ 5, ≥ 0.2 ns | 3.57, 4.59, 0.53 ns | tt, ss_cold, ff_hot | schematic | met |
-| int_startup_level, int_startup_well | ≤ 10 mV, ≤ 0.3 V | 5.9 mV, 0.25 V; ss_cold stopped at 0.39 µs | ff_hot, tt | extracted | tool rows |
+| sndr | ≥ 74 dB | 74.53 dB (75.91 tt, 77.52 ss_cold) | ff_hot | model | met |
+| dr | ≥ 80 dB | 77.52 dB (78.93 tt, 80.57 ss_cold) | ff_hot | model | unmet, pending |
+| sndr_mismatch | ≥ 74 dB, 6 samples | 75.83 dB at samples 1 and 2; samples 3 to 6 failed | tt | model | pending |
+| dr_mismatch | ≥ 80 dB, 6 samples | 78.92 dB at samples 1 and 2 | tt | model | unmet, pending |
+| sndr_stretch, dr_stretch | 80, 86 dB | 74.53, 77.52 dB | ff_hot | model | missed (stretch) |
+| ota1_gain | ≥ 60 dB | 76.8 dB | ff_hot | extracted | met |
+| ota1_gain_mismatch | ≥ 60 dB, 16 samples | 78.5 dB | tt | extracted | met |
+| int1_settle | ≤ 250 ns | 185.2 ns | ss_cold | extracted | met |
+| ota1_stability, ota2_stability | ≥ 55° | 60.7°, 70.9° | ff_hot, ss_cold | extracted, schematic | met |
+| bias_startup | ≤ 10 µs | 0.52 µs | ss_cold | schematic | met |
+| test_count | 93 to 99 | 97 at every corner | | extracted | met in run G (tool row) |
+| test_count_mismatch | 93 to 99, 4 samples | 95, 95, 96; sample 3 stopped at 13.7 µs | tt | extracted | tool row |
+| model_agreement | ≤ 2 | 1 at every corner (model 96, transistors 97) | | model and extracted | met in run G (tool row) |
+| normal_count, power | 37 to 43, ≤ 270 µW | stopped at 15.2 µs | tt | extracted | tool rows |
+| ctrl_bench, ctrl_reset | 0, 0 | 0 failures in 30,004 checks, 0 unknown outputs | | RTL | met |
+| ctrl_setup, ctrl_hold, ctrl_route | ≥ 0, ≥ 0 ns, 0 | 476.48 ns, 0.20 ns, 0 | slow and fast | stock flow | met |
 
-Overload recovery runs outside CI (`make overload`, signoff/long/loris_long.toml, started
-2026-12-26 08:57 UTC, with OTA2 as it was before its replica repair). After 50 clocks of -0.5 V the
-loop counted 42, 42 and 43 at tt, ss_cold and ff_hot (overload_recovery_neg, 37 to 43, met). After
-+0.5 V it counted 40 at ff_hot, and the runs at tt and ss_cold stopped at 130.4 and 0.39 µs.
-
-The drawn integrator (signoff/loris_int1.toml) passes DRC, LVS and extraction for loris_int1_sc,
-loris_ota1 and the assembled loris_int1 (areas 32,644, 80,972 and 140,140 µm²), and LVS catches
-both planted layout faults (swapped plates, summing nodes on the wrong OTA inputs). Our own rule
-script finds no LU.b or wide-metal spacing violation on the three cells. The planted fault on the
-bit register's clock edge is caught by decisions_wrong; the planted NAND latch no longer changes
-any figure (signoff/pending).
-
-Whole-loop transients still stop with "timestep too small" in ngspice-45. In run E five of the
-eight loop_test and loop_normal runs and two of the three int_startup runs ran through. Every stop
-after the supply ramp fell 7 ns after a falling CLK edge, where the comparator resets (design
-notes). A comparator that holds its tail at VSS through the reset was tried in sign-off run F and
-taken out again, because ota2_loop then stopped at ff_hot. loop_test, ota2_gain and int_startup
-reach their first operating point only through ngspice's transient fallback (a note of run E).
-These are transient benches that start from a supply ramp or a reset.
+Every other project row of run G is met except ota1_replica_load (8.35 mV at ff_hot),
+ota1_stage2_level_mismatch (28.4 mV) and ota1_noise_dr (77.5 dB at ff_hot), each pending after
+three attempts, and int_startup's two rows, where the ss_cold run stopped at 0.39 µs (tool rows).
+Three of the four planted faults of signoff/loris.toml were caught: the bit register edge
+(decisions_wrong), the controller's window (ctrl_bench) and integrator 2's DAC capacitors at half
+their area (its sndr fell to 52.5 dB at tt in a development run, and run G caught it). The NAND latch fault changes no
+figure (pending). The drawn integrator passes DRC, LVS and extraction with both layout faults
+caught. Overload recovery runs outside CI (make overload, last run 2026-12-26 08:57 UTC): 42, 42
+and 43 after -0.5 V at tt, ss_cold and ff_hot, and 40 at ff_hot after +0.5 V, where the tt and
+ss_cold runs stopped.
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
 reason. `make test` prints that list.
@@ -279,6 +247,7 @@ of phase 2 and numbers the rising CLK edges after that from 1. BS is sampled on 
 | +input=test_pos, +input=test_neg | the test input test_pos_v or test_neg_v |
 | +samples=N, +bits=FILE, +settle=M | write BS of edges M+1 to M+N, one bit a line (M is 1024 if not given) |
 | +count_from=F, +count_clocks=C | print "count = N", the ones of BS on edges F to F+C-1, and y1 at edge F+C-1 |
+| +states=FILE | with +samples, write y1 and y2 of the recorded clocks, for the datasheet's histograms |
 
 model/spectrum.py measures a record of 2^17 bits (the last 2^17 of the file), mapped to ±1, through
 a periodic Hann window. The power spectrum is scaled so that a tone's main lobe and the noise bins
@@ -318,6 +287,37 @@ sweep takes 7 to 12 minutes, depending on the load of the machine. On the realis
 
 At 0 dBFS the loop overloads. These are figures of the estimated set, not of a corner.
 
+### Characterisation
+
+The model bench (signoff/loris.toml, bench model) runs model/characterise.tcl at each corner and
+mismatch sample. It writes its decks from the project's benches and its own decks in model/char,
+each with the corner's model header and the bench's netlist, in which integrator 1 is the
+extracted one, and writes model.params. It then runs the records and prints sndr_db and dr_db
+with every parameter as a figure. loop_test's post step (benches/loop_model_count.tcl) runs the
+same characterisation on the loop run's own netlist and model lines, then the model's +half test,
+and prints model_count and count_delta, the size of the difference from the transistor count. A
+mismatch sample's loop run has no model count, because model_agreement is judged at the corners.
+
+| Parameters | From |
+|---|---|
+| a1, c2, b2 | the cap_cmim sizes in the netlist, with the kit's 1.5 fF/µm² (0.9 and 1.1 times at bcs and wcs) and 0.04 fF/µm of edge |
+| cp1_ratio, cp2_ratio | the OTA input capacitance from an AC run in the noise deck, and the summing-node wiring of the netlist and the parent cell |
+| ota1_gain, ota2_gain | every fifth ten-clock window of ota1_gain's and ota2_gain's staircase, at the window's middle output level |
+| ota1_offset_v, ota2_offset_v | the output drift over the zero-input clocks before the staircase, over the first ramp's slope |
+| ugf, phase margin | ota1_loop and ota2_loop |
+| slew | the largest 5 ns slope in the direction of the step, in int1_settle and in model/char/ota2_slew.sp |
+| white density and 1/f coefficient | a .noise sweep from 10 Hz to 1 MHz in ota1_noise and model/char/ota2_noise.sp, fitted to Sw + K/f up to 100 kHz |
+| sampled noise, kT/C | the noise decks' sampled summing-node noise, and 4kT/Cs1 (4kT(Cs2 + Cd2)/Cs2² for integrator 2) |
+| comp_offset_v | a bisection of the comparator's trip point over ±40 mV in 12 short runs, 0.078 mV resolution |
+| test_pos_v, test_neg_v | the ladder taps of loris_testref with TEST high, from a 3 µs transient |
+| t_settle_s | the phases of loris_clkgen with its line loads (model/char/phases.sp) |
+
+The noise of the clocked circuit is an estimate from .noise, because ngspice's devices are silent
+in a transient. In a mismatch sample each deck draws its own values, in the order of its
+instances. The OTA under test comes first in its gain, loop and noise decks, so those share its
+draws. int1_settle, the comparator and the ladder draw their own. The fit of white and 1/f noise
+integrates to 0.94 of ota1_noise's in-band total and 0.99 of OTA2's (development runs).
+
 ## Set-up
 
 The project needs `signoff` (the sign-off command on this machine), ngspice 45 and the IHP SG13G2
@@ -331,6 +331,8 @@ stock OpenROAD flow under `$FLOW_HOME`.
 
 ```
 make loop        # whole-loop transient at tt, test mode at +half scale: count, density and power
+make loop-ctrl   # loop_test with the controller beside the loop (d_cosim) at every corner, outside CI
+make datasheet-plots PARAMS=FILE LABEL=TEXT  # the datasheet's model curves from one model.params
 make test        # the checks below, then signoff run on every configuration and the open items
 make gain-check  # ota1_gain's and ota2_gain's readings on amplifiers of known gain
 make model       # the model bench at tt: block characterisation into model.params, then the model's records
@@ -358,6 +360,12 @@ or python3.
 is not part of CI: ngspice-45 stops on it by design of the case (design notes).
 
 ## Run times
+
+Run G took about 124 minutes on eight cores: 3 minutes of checks before signoff, 98 minutes of
+rows and 22 minutes of planted faults. The model bench characterised each corner in 10 to 13
+minutes on one thread, and loop_test, with the controller beside the loop, took 57 to 73 minutes a
+run, and its post step about 5 more. The head takes the controller out of loop_test and runs the
+model bench's decks three at a time, which shortens the fault runs of the model.
 
 Run E took 4180 s in all, 4021 s of it in the transistor rows, on eight cores. The whole-loop runs
 dominate: loop_test took 40 to 54 minutes a run where it ran through (eight runs sharing eight
