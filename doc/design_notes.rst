@@ -539,6 +539,7 @@ OTA2's staircase with mismatch
 
 ota2_gain had only ever run at the corners. The model bench runs it at every mismatch sample, and
 at tt samples 3 to 6 of sign-off run G it found no first operating point. With a 1e12 ohm rshunt
-the operating point was found, but the ramp did not reach -0.24 V, because OTA2's mismatch moves
-its stage levels by up to 36 mV and the ramp's drift with them. ota1_gain's staircase has wider
-ends for the same reason. OTA2's needs the same room, and sndr_mismatch stays pending until then.
+(development runs) sample 3 ran through, and samples 4 to 6 printed stage-level errors of 35.6,
+32.1 and 22.7 mV before the ramp failed to reach -0.24 V. Whether OTA2 cannot swing that far with
+such a level error, which integrator 2 would need at -3 dBFS, or whether only the ramp's drift
+moved, has not been looked at yet. sndr_mismatch stays pending until it is.

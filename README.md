@@ -131,7 +131,7 @@ The sign-off run of this landing is run G: `.ci/run` in a clean clone of commit 
 empty HOME, started 2026-12-26 15:40 UTC. It ended after about 124 minutes with SIGNOFF PASS for
 signoff/loris_int1.toml and SIGNOFF FAIL for signoff/loris.toml, whose one failing item outside
 signoff/pending was sndr_mismatch: the model bench failed at four of its six mismatch samples,
-because OTA2's gain staircase does not cope with OTA2's mismatch (design notes). That row is now
+in OTA2's gain staircase, which had never run with mismatch (design notes). That row is now
 pending. In run G loop_test carried the controller beside the loop through d_cosim, which made
 every loop run at least a fifth slower. The head runs loop_test without it (make loop-ctrl runs it
 outside CI) and the model bench three decks at a time. No CI ran on the head itself.
